@@ -39,7 +39,7 @@ while index < steps - 1
   let stepsize[index] = gains[index + 1] - gains[index]
   let index = index + 1
 end
-let min_step_db = minimum(stepsize)
+let min_step_db = vecmin(stepsize)
 print gains
 print span_db min_step_db
 .endc

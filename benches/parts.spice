@@ -1,7 +1,7 @@
 * bench parts
 
 * maximum gain and the gain law read from the gain bench at tt
-.param vc27_max = 0.162
+.param vc27_max = 0.166
 .param kappa = 0.9
 .param ut27 = 0.025865
 .param ibias_nom = 90n

@@ -2,10 +2,10 @@
 
 * one half: diode on a VC-regulated source, output on vss, A = 0.5*exp(VC/UT)
 .subckt preamp_half iin vc out pbias vdd vss
-XMIN iin iin sa vss sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=8 ad=14.5 as=14.5 pd=101.16 ps=101.16
-+ $ 12 nA/sq at 5 uA keeps weak inversion
-XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=4 ad=14.5 as=14.5 pd=51.16 ps=51.16
-+ $ half of XMIN, 50 nA/sq at the 10 uA peak
+XMIN iin iin sa vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=4 ad=7.25 as=7.25 pd=51.16 ps=51.16
++ $ 25 nA/sq at 5 uA, narrow enough that the diode keeps Vds above 4 UT at the floor
+XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16
++ $ half of XMIN, 100 nA/sq at the 10 uA peak
 
 * source node follows VC
 XSINK sa drive vss vss sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16

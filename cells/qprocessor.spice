@@ -61,9 +61,9 @@ XPGI gain_in bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=3.3 L=20 nf=1 ad=0.957 as=
 + $ IBIAS/10 = 9 nA into the simulator, long L because narrow devices mirror poorly
 
 * gain simulator, a copy of one preamp half
-XMIN gain_in gain_in sa vss sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=8 ad=14.5 as=14.5 pd=101.16 ps=101.16
+XMIN gain_in gain_in sa vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=4 ad=7.25 as=7.25 pd=51.16 ps=51.16
 + $ as preamp_half
-XMOUT igain_p gain_in vss vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=4 ad=14.5 as=14.5 pd=51.16 ps=51.16
+XMOUT igain_p gain_in vss vss sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16
 + $ as preamp_half, sinks IGAIN
 XSINK sa drive vss vss sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16
 + $ as preamp_half

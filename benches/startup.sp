@@ -1,0 +1,34 @@
+iserend start-up: supply ramp from 0 to VDD in 100 us with the inputs present
+.include benches/parts.spice
+.include cells/iserend.spice
+
+* supply ramp and inputs, zero signal
+vdd vdd 0 pwl(0 0 100u {vdd})
+xin iin frontend norton
+vfrontend frontend 0 pwl(0 0 100u {vdd/2})
+xenv ienv 0 norton level=60n
+xbias ibias 0 norton level={ibias_nom}
+xvc vc 0 vc_source vc27={vc27_max}
+
+* device under test, test mode off
+xdut iin ienv ibias vc outp outn tpin 0 0 0 0 vdd 0 iserend
+xload outp outn receiver r=800
+xpads outp outn 0 output_pads
+ctpin tpin 0 5p
+
+.control
+set num_threads=1
+save v(outp) v(outn) i(vdd)
+tran 5u 8m uic
+let common = (v(outp) + v(outn))/2
+let supply = -i(vdd)
+meas tran common_end avg common from=7.5m to=8m
+meas tran supply_end avg supply from=7.5m to=8m
+
+* last time outside 10 mV of the final common mode or 5% of the final current
+let outside = (abs(common - common_end) gt 10m) + (abs(supply - supply_end) gt 0.05*supply_end)
+let late = time*(outside gt 0)
+let settle_ms = vecmax(late)*1000
+print settle_ms
+.endc
+.end

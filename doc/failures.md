@@ -1,0 +1,41 @@
+# Design failures
+
+Each note names the bench and corner that showed the failure, its cause and the fix. Figures come from the schematic netlists.
+
+## Splitter input left open
+The first splitter check (a scratch deck of splitter and preamp at tt) showed no signal at the preamp outputs. The subcircuit's port was named `iin` while its devices used an inner node `x`, so the input was connected to nothing. The devices now use the port name.
+
+## Source-node amplifier drove nothing
+In the same check both preamp source nodes sat at vdd. The second input device of each half's amplifier had its drain on a spare node instead of the output node that drives the sink. The drain now goes to `drive`.
+
+## Conveyor mirror in triode
+The negative-half conveyor held its input only 0.08 V under vdd, so XPC was at the edge of saturation and the copy was 8 nA high at idle (16 nA IQUI, tt). The reference XMR was made eight times longer, which puts the input about 0.2 V under vdd, and XPC and XPO went to L = 2 against drain-induced barrier lowering. The idle copy error is now about 2 nA.
+
+## THD read 4% on a pure sine
+The first THD deck showed about 4% at every gain and load. A pure sine in the same deck read 4.3%, so the error was in the measure. ngspice's fft pads the record to a power of two, which put the bins off the harmonics. The deck now takes exactly 1024 points over the last period.
+
+## Input source loaded the splitter node
+The input's 100 Mohm was returned to ground, so it drew about 7 nA from the splitter node at 0.72 V. At a gain of 10^4 this is a standing 70 uA in the load and one half, and iq read 147 uA (tt, processor stand-in). The front end's return node is now at VDD/2, as its output is biased.
+
+## Quiescent current over the limit
+With the real processor the iq bench read 121.9 uA at tt. The common-mode injectors were cut from +-50 IRET to +-25 IRET and the bias of each mirror-input loop from 40 nA to 22 nA. The bench then read 115.5 uA.
+
+## Floor record empty
+The first floor runs wrote driver currents of zero. The device currents were saved once before the loop, and `reset` drops that list, while `let` of an unquoted `@m` name reads the operating point. The `save` now follows each `reset` and the names are quoted.
+
+## THD at 800 ohm above 2%
+At tt the thd bench first read under 0.9% into 6 kohm but 1.3%, 2.4% and 3.2% into 800 ohm at A = 1, 9 and 83. The spectrum of the preamp's differential output alone already holds 1.2% second and 2.2% third harmonic at A = 100, so most of it is made in the preamp. The distortion grows as the split becomes more class B. These attempts were made:
+
+| Attempt | Change | Worst THD at 800 ohm (thd, tt, schematic) |
+|---|---|---|
+| 1 | pfet drivers and their mirror inputs from L = 0.35 to L = 0.5 | 3.26% to 3.20% |
+| 2 | preamp input and output devices from L = 1 to L = 0.5, half the current density | preamp third harmonic 2.2% to 1.7%, output 3.2% |
+| 3 | preamp devices halved in width (W = 100 and 50), so the diode's drain-source voltage stays above 4 UT at the floor current, and VC27 at maximum gain recalibrated to 0.166 V | 2.61% before and 2.95% after the recalibration (6 kohm 1.07%) |
+
+Narrower still (W = 50 and 25) gave 2.65% and lost the function row, so attempt 3 was kept. The row stays pending with 2.95% as its best figure at the calibrated maximum gain. The remaining distortion grows with the gain at a fixed output, which points at the small half near the crossover rather than the drivers.
+
+## Step response spikes
+The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as 49% to over 1000% overshoot against the small final change (tt). The envelope and common-mode steps settle without overshoot. The spike has not been traced yet. The row stays pending.
+
+## Swing at the slow corner
+At ss, 1.2 V, 0 C the swing bench reads 1.16 Vpp against 1.6 Vpp, and at 1.1 V the string does not work. The pfet_01v8 threshold is about 0.85 V at L = 0.5 and near 1 V at long L, which leaves the splitter loop and the drivers short of headroom. The row stays pending for the corner work.
