@@ -16,7 +16,8 @@ cenv envsrc 0 1p
 venv envsrc ienv 0
 
 * gain: maximum, then about A = 10 for the second pass
-vvc vcs 0 pwl(0 {vc27_max} 1400u {vc27_max} 1401u {vc_low})
+bvc vptat 0 v = {vc27_max}*(temper + 273.15)/300.15
+vvc vcs vptat pwl(0 0 1400u 0 1401u {vc_low - vc27_max})
 rvc vcs vc 10k
 xbias ibias 0 norton level={ibias_nom}
 xin iin frontend norton

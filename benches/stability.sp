@@ -21,7 +21,8 @@ ienv 0 ienv dc {ienv} pwl(0 {ienv} 200u {ienv} 201u {ienv + ienv_step})
 renv ienv 0 100Meg
 cenv ienv 0 1p
 xbias ibias 0 norton level={ibias_nom}
-vvc vs 0 dc {vc27_max} pwl(0 {vc27_max} 200u {vc27_max} 201u {vc27_max + vc_step})
+bvc vptat 0 v = {vc27_max}*(temper + 273.15)/300.15
+vvc vs vptat dc 0 pwl(0 0 200u 0 201u {vc_step})
 rvc vs vc 10k
 
 * device under test, test mode off

@@ -33,14 +33,17 @@ CWN gn vss 20f
 * common-mode injector for one terminal, range +-25*IRET
 .subckt cm_injector out iret vctrl vref vdd vss
 XRD iret iret vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ IRET input diode
++ $ IRET input diode, 1 um fingers as XRT
 XRT tail iret vss vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=50 ad=7.25 as=7.25 pd=51.16 ps=51.16
 + $ 50 IRET steering tail, 1 um fingers as XRD
 XRC rp iret vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ 1:1 copy of IRET for the pfet source
 XRP rp rp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ pfet reference, 1 um fingers as XRS
 XRS out rp vdd vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 nf=25 ad=7.25 as=7.25 pd=51.16 ps=51.16
 + $ 25 IRET standing source, the pair takes 0 to 50 IRET back
 XNA out vctrl tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
++ $ steering pair, weak inversion at 2 uA for a soft handover
 XNB vdd vref tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
 .ends
 
@@ -48,7 +51,9 @@ XNB vdd vref tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=2.9 
 
 * bias from IBIAS
 XNB pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ $ 1:1 with the processor's IBIAS diode
 XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ pfet reference for XIBN, 90 nA
 
 * halves, crossed for the bridge
 XPOS op outp outn ibias pbias vdd vss output_half
@@ -70,8 +75,10 @@ XRTN outn vcm vss sky130_fd_pr__res_high_po_0p35 l=1000
 XEAT eat ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 90 nA tail, independent of IRET
 XEA1 ea1 cms eat vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ $ 20 um2 pair for a few mV of offset
 XEA2 vctrl vref eat vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XEL1 ea1 ea1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ long-L mirror load for gain
 XEL2 vctrl ea1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCC vctrl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1
 + $ dominant pole of the common-mode loop

@@ -17,7 +17,9 @@ XTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 XINP d1 sa tail vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
 + $ large area for offset, VC sets the gain directly
 XINM drive vc tail vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
++ $ matched to XINP
 XLD1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ long-L mirror load for gain at 45 nA
 XLD2 drive d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCC drive sa sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1
 + $ Miller split, 0.2 pF
