@@ -29,7 +29,7 @@ Every figure below comes from the transistor netlists of the schematics (nothing
 | Quiescent supply current | at most 120 uA | 116.9 uA | | iq | met at tt |
 | Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.60 | 7.92 (ss) | floor | met at tt and ff, pending |
 | IQUI at the test pin, 20 mismatch samples | at most 30% | 116.9 uAUI | | iqui | met |
-| Step overshoot of the loops | at most 20% | 3718% | 8668% (ff) | stability | missed, pending |
+| Step overshoot of the loops | at most 20% | 3718% | 3718% (tt) | stability | missed, pending |
 | Start-up settling | at most 10 ms | 0.14 ms | 0.18 ms (ss) | startup | met |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | seq (Icarus) | met |
 

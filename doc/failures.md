@@ -35,7 +35,7 @@ At tt the thd bench first read under 0.9% into 6 kohm but 1.3%, 2.4% and 3.2% in
 Narrower still (W = 50 and 25) gave 2.65% and lost the function row, so attempt 3 was kept. The row stays pending with 2.95% as its best figure at the calibrated maximum gain. The remaining distortion grows with the gain at a fixed output, which points at the small half near the crossover rather than the drivers.
 
 ## Step response spikes
-The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as 49% to over 1000% overshoot against the small final change (tt). The envelope and common-mode steps settle without overshoot. The spike has not been traced yet. The row stays pending.
+The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as over 1000% overshoot against the small final change at every corner. The envelope and common-mode steps settle without overshoot. The spike has not been traced yet. The row stays pending.
 
 ## Swing at the slow corner
 At ss, 1.2 V, 0 C the swing bench reads 1.16 Vpp against 1.6 Vpp, and at 1.1 V the string does not work. The pfet_01v8 threshold is about 0.85 V at L = 0.5 and near 1 V at long L, which leaves the splitter loop and the drivers short of headroom. The row stays pending for the corner work.
