@@ -1,8 +1,10 @@
 * bench parts
 
-* maximum gain and the gain law read from the gain bench at tt
+* maximum gain, where func gives A*B near 10^4 at tt
 .param vc27_max = 0.166
-.param kappa = 0.9
+
+* slope of the gain law, 47 dB over 0 to 0.166 V in the gain bench at tt
+.param kappa = 0.84
 .param ut27 = 0.025865
 .param ibias_nom = 90n
 

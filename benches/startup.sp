@@ -19,13 +19,14 @@ ctpin tpin 0 5p
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd)
-tran 5u 8m uic
+tran 5u 12m uic
 let common = (v(outp) + v(outn))/2
 let supply = -i(vdd)
-meas tran common_end avg common from=7.5m to=8m
-meas tran supply_end avg supply from=7.5m to=8m
+meas tran common_end avg common from=11.5m to=12m
+meas tran supply_end avg supply from=11.5m to=12m
 
 * last time outside 10 mV of the final common mode or 5% of the final current
+* The run goes past the 10 ms limit, so a string that never settles reads over it.
 let outside = (abs(common - common_end) gt 10m) + (abs(supply - supply_end) gt 0.05*supply_end)
 let late = time*(outside gt 0)
 let settle_ms = vecmax(late)*1000

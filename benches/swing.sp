@@ -58,11 +58,16 @@ while step < 8
 end
 
 * interpolate the swing to exactly 10%
+if low_vpp = 0
+  echo swing: THD was 10% or more at every trial, so no swing was measured
+  let vpp_diff = 0
+else
 if high_vpp = 0
   echo swing: THD stayed under 10% up to the top of the search
   let vpp_diff = low_vpp
 else
   let vpp_diff = low_vpp + (high_vpp - low_vpp)*(10 - low_thd)/(high_thd - low_thd)
+end
 end
 print low high low_thd high_thd vpp_diff
 .endc

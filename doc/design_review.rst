@@ -20,7 +20,7 @@ The plan of the string was reviewed before design by readers who had only the sp
    * - 2
      - The output device leaves weak inversion at 200 times the input density, so A falls short of the plan.
      - breaks function
-     - The preamp output device is half the input device but both are wide (12 to 50 nA per square at the peaks). Maximum gain is the VC27 at which A*B = 10^4 at tt, 0.162 V.
+     - The preamp output device is half the input device, and both are wide enough for 25 and 100 nA per square at the peaks. Maximum gain is the VC27 at which A*B is near 10^4 at tt, 0.166 V.
      - func, gain
    * - 3
      - IQUI reaches 14 to 28 uA at low gain.
@@ -85,12 +85,12 @@ The plan of the string was reviewed before design by readers who had only the sp
    * - 15
      - Small IQUI-chain copies fail the mismatch row in half the draws.
      - risks iqui
-     - Every IQUI-chain device is 100 um2 or more.
+     - TL1's loop devices and the IENV, IGAIN and IQUI mirrors are 100 um2 or more. The gain simulator copies the preamp half, whose diode and output device are 50 and 25 um2.
      - iqui, 20 samples
    * - 16
      - The processor budget was undercounted.
      - budget
-     - Measured as 4.2 uA.
+     - 4.2 uA for the processor alone in the qproc bench at tt. The iq bench gives 116.9 uA for the string.
      - iq
    * - A1
      - The floor rises up to nine-fold below maximum gain under the square-root envelope contract.

@@ -30,7 +30,8 @@ if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> test_passed test_fa
     incr passed $test_passed
     incr failed $test_failed
 }
-if {$status && ![info exists test_failed]} {
+if {$status && (![info exists test_failed] || $test_failed == 0)} {
+    puts "ci: the Tcl tests exited with an error"
     incr failed
 }
 

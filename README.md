@@ -1,6 +1,6 @@
 # iserend
 
-iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, so the output drivers idle at a fixed floor of about 40 uA whatever the input level and gain. A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
+iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, which is meant to hold the output drivers at a fixed low floor at every input level and gain. So far the floor has been checked at maximum gain only: from 60 nA to 5 uA peak each driver's minimum stays within a factor of 1.6 of its 60 nA value at tt (floor bench). A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
 
 The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Quiescent Current Control for a General-Purpose Hearing Aid Chip" (van der Woerd, Serdijn, Davidse, van Roermund), translated into subthreshold MOS loops of nfet_01v8_lvt and pfet_01v8.
 
@@ -16,7 +16,7 @@ The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Qu
 
 ## Results
 
-Every figure below comes from the transistor netlists of the schematics (nothing is drawn yet), from `signoff run signoff/iserend.toml` with the bench named. The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.166 V, where the string gives A·B = 10^4 at tt.
+Every figure below comes from the transistor netlists of the schematics (nothing is drawn yet), from `signoff run signoff/iserend.toml` with the bench named. The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.166 V, where the string gives A·B close to 10^4 at tt (func reads 0.936 Vpp, so A·B = 9,750).
 
 | Row | Limit | tt | Worst over tt, ss, ff | Bench | Status |
 |---|---|---|---|---|---|
