@@ -24,11 +24,11 @@ Every figure below comes from the transistor netlists of the schematics (nothing
 | Gain span | at least 40 dB | 47.0 dB | 46.6 dB (ff) | gain | met |
 | Smallest gain step | at least 0 dB | 3.80 dB | 3.76 dB (ff) | gain | met |
 | -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 21.2 kHz | 19.3 kHz (ss) | bw | met |
-| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 2.95% (800 ohm), 1.07% (6 kohm) | 4.76% (ss, 800 ohm) | thd | missed, pending |
+| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 2.92% (800 ohm), 0.70% (6 kohm) | 4.33% (ss, 800 ohm) | thd | missed, pending |
 | Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.16 Vpp (ss) | swing | missed, pending |
 | Quiescent supply current | at most 120 uA | 116.9 uA | | iq | met at tt |
 | Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.60 | 7.92 (ss) | floor | met at tt and ff, pending |
-| IQUI at the test pin, 20 mismatch samples | at most 30% | 116.9 uAUI | | iqui | met |
+| IQUI at the test pin, 20 mismatch samples | at most 30% | 19.8% worst of 20 samples | | iqui | met |
 | Step overshoot of the loops | at most 20% | 3718% | 3718% (tt) | stability | missed, pending |
 | Start-up settling | at most 10 ms | 0.14 ms | 0.18 ms (ss) | startup | met |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | seq (Icarus) | met |

@@ -32,7 +32,7 @@ At tt the thd bench first read under 0.9% into 6 kohm but 1.3%, 2.4% and 3.2% in
 | 2 | preamp input and output devices from L = 1 to L = 0.5, half the current density | preamp third harmonic 2.2% to 1.7%, output 3.2% |
 | 3 | preamp devices halved in width (W = 100 and 50), so the diode's drain-source voltage stays above 4 UT at the floor current, and VC27 at maximum gain recalibrated to 0.166 V | 2.61% before and 2.95% after the recalibration (6 kohm 1.07%) |
 
-Narrower still (W = 50 and 25) gave 2.65% and lost the function row, so attempt 3 was kept. The row stays pending with 2.95% as its best figure at the calibrated maximum gain. The remaining distortion grows with the gain at a fixed output, which points at the small half near the crossover rather than the drivers.
+Narrower still (W = 50 and 25) gave 2.65% and lost the function row, so attempt 3 was kept. Later the thd bench took the slope of the gain law from the gain bench (0.84 in place of an estimate of 0.9), which sets its lower gain points more exactly. The row stays pending with 2.92% at tt into 800 ohm as its best figure (thd, tt, schematic). The remaining distortion grows with the gain at a fixed output, which points at the small half near the crossover rather than the drivers.
 
 ## Step response spikes
 The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as over 1000% overshoot against the small final change at every corner. The envelope and common-mode steps settle without overshoot. The spike has not been traced yet. The row stays pending.
