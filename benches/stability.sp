@@ -1,4 +1,4 @@
-iserend stability: small steps of input, envelope, gain and common-mode current
+iserend stability: small steps of input, envelope, gain and common-mode current, each seen on its own loop
 .include benches/parts.spice
 .include cells/iserend.spice
 
@@ -11,7 +11,7 @@ iserend stability: small steps of input, envelope, gain and common-mode current
 .param vc_step = {kind == 3 ? 2m : 0}
 .param cm_step = {kind == 4 ? 1u : 0}
 
-* supply and inputs, a 3 nA input offset so the gain step shows
+* supply and inputs, a 3 nA input offset
 vdd vdd 0 {vdd}
 iin frontend iin dc 3n pwl(0 3n 200u 3n 201u {3n + iin_step})
 rin iin frontend 100Meg
@@ -25,9 +25,10 @@ bvc vptat 0 v = {vc27_max}*(temper + 273.15)/300.15
 vvc vs vptat dc 0 pwl(0 0 200u 0 201u {vc_step})
 rvc vs vc 10k
 
-* device under test, test mode off
+* device under test, test mode off, receiver current sensed
 xdut iin ienv ibias vc outp outn tpin 0 0 0 0 vdd 0 iserend
-xload outp outn receiver r=800
+vsense outp sense 0
+xload sense outn receiver r=800
 xpads outp outn 0 output_pads
 ctpin tpin 0 5p
 
@@ -37,7 +38,6 @@ icmn 0 outn dc 0 pwl(0 0 200u 0 201u {cm_step})
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vdd) v(xdut.xos.vctrl)
 let worst = 0
 let results = vector(8)
 let index = 0
@@ -45,33 +45,67 @@ while index < 8
   let setting = index + 1
   alterparam case = $&setting
   reset
-  tran 1u 2.2m
   let kind = index - 4*floor(index/4)
+
+  * pick the loop that each step is seen on
   if kind = 0
-    let response = v(outp) - v(outn)
+    set observed = ( i(vsense) @m.xdut.xos.xpos.xpd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xos.xpos.xnd.msky130_fd_pr__nfet_01v8[id] @m.xdut.xos.xneg.xpd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xos.xneg.xnd.msky130_fd_pr__nfet_01v8[id] )
   end
   if kind = 1
-    let response = -i(vdd)
+    set observed = ( i(vdd) @m.xdut.xqp.xpzq.msky130_fd_pr__pfet_01v8[id] @m.xdut.xqp.xprp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xqp.xprn.msky130_fd_pr__pfet_01v8[id] )
   end
   if kind = 2
-    let response = v(outp) - v(outn)
+    set observed = ( v(xdut.xpa.xpos.sa) v(xdut.xpa.xneg.sa) )
   end
   if kind = 3
-    let response = v(xdut.xos.vctrl)
+    set observed = ( v(xdut.xos.vctrl) )
   end
-  meas tran before find response at=199u
-  meas tran after avg response from=2m to=2.2m
-  meas tran highest max response from=200u to=2.2m
-  meas tran lowest min response from=200u to=2.2m
-  let change = after - before
-  if change > 0
-    let overshoot = 100*(highest - after)/change
-  else
-    let overshoot = 100*(lowest - after)/change
+  save v(outp) v(outn) $observed
+  tran 1u 2.2m
+
+  * overshoot of each observed response past its own settled change
+  let case_worst = 0
+  foreach name $observed
+    let response = $name
+    meas tran before avg response from=150u to=199u
+    meas tran after avg response from=2m to=2.2m
+    meas tran highest max response from=200u to=2.2m
+    meas tran lowest min response from=200u to=2.2m
+    meas tran ripple pp response from=2m to=2.2m
+    let change = after - before
+    if abs(change) < 5*ripple
+      echo "stability: case $&setting, $name moved less than five times its ripple, so no overshoot can be read"
+      let overshoot = 1000
+    else
+      if change > 0
+        let overshoot = 100*(highest - after)/change
+      else
+        let overshoot = 100*(lowest - after)/change
+      end
+    end
+    echo "stability: case $&setting, $name from $&before to $&after, overshoot $&overshoot %"
+    if overshoot > case_worst
+      let case_worst = overshoot
+    end
   end
-  let results[index] = overshoot
-  if overshoot > worst
-    let worst = overshoot
+
+  * output common mode after a common-mode kick: the swing back past zero against the kick
+  if kind = 3
+    let common = (v(outp) + v(outn))/2
+    meas tran settled avg common from=150u to=199u
+    let deviation = common - settled
+    meas tran kick max deviation from=200u to=2.2m
+    meas tran back min deviation from=200u to=2.2m
+    let ringing = -100*back/kick
+    echo "stability: case $&setting, output common mode kicked by $&kick V, swings back $&ringing %"
+    if ringing > case_worst
+      let case_worst = ringing
+    end
+  end
+
+  let results[index] = case_worst
+  if case_worst > worst
+    let worst = case_worst
   end
   let index = index + 1
 end
