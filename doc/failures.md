@@ -39,3 +39,12 @@ The stability bench shows a narrow spike of a few microseconds after steps of th
 
 ## Swing at the slow corner
 At ss, 1.2 V, 0 C the swing bench reads 1.16 Vpp against 1.6 Vpp, and at 1.1 V the string does not work. The pfet_01v8 threshold is about 0.85 V at L = 0.5 and near 1 V at long L, which leaves the splitter loop and the drivers short of headroom. The row stays pending for the corner work.
+
+## Stability read on the wrong quantity
+The first stability bench read the receiver's terminal voltage, which carries L di/dt of the 10 mH receiver, and divided by the small final change after a VC step. At tt an input step moved the load current from 18.0 to 55.9 uA with no overshoot, while the terminal voltage peaked at 61.8 mV against 44.7 mV final, and the VC case read 3718%. The bench now sees each step on its own loop: the receiver current and the four driver currents for input steps, the supply and the processor's IQUI and IRET outputs for envelope steps, both preamp source nodes for VC steps, and the common-mode control node and the output common mode for a common-mode kick. A response that moves less than five times its own ripple reads 1000% with a message, so no case divides by a change near zero. On the first string this read 19.997% at tt (stability, tt, schematic), set by the driver currents after an input step at the 357 nA envelope.
+
+## Start-up passed into a railed state
+At ss the first string settled in 0.18 ms into a state with the output common mode at 0.31 V, and the start-up figure passed. The bench now runs the operating point with the supply on from the start as its reference, and reads 13 ms (past its 10 ms limit) when the ramped run ends more than 25 mV from VDD/2 in common mode or more than 10% from the reference supply current. On the first string it reads 0.14 ms at tt and 13 ms at ss (startup, schematic).
+
+## IQUI range set from a planned IGAIN
+The iqui bench set its envelope steps from the planned IGAIN of 900 nA, so with the real 1.25 uA at tt its ends sat at about 4.7 nA and 490 nA. The bench now reads IGAIN at the pin first, at each gain, holds it in the tester, and sets the envelope so that the six steps aim at 4.5 nA to 550 nA in equal ratios. A run whose ideal IQUI does not reach below 5 nA and above 500 nA reads 1000%. A first version ran the sequence twice with `reset` between the runs, but the d_cosim instance of the sequencer does not survive `reset` (its port counts read 0 in the second run), so everything happens in one transient.
