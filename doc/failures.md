@@ -48,3 +48,6 @@ At ss the first string settled in 0.18 ms into a state with the output common mo
 
 ## IQUI range set from a planned IGAIN
 The iqui bench set its envelope steps from the planned IGAIN of 900 nA, so with the real 1.25 uA at tt its ends sat at about 4.7 nA and 490 nA. The bench now reads IGAIN at the pin first, at each gain, holds it in the tester, and sets the envelope so that the six steps aim at 4.5 nA to 550 nA in equal ratios. A run whose ideal IQUI does not reach below 5 nA and above 500 nA reads 1000%. A first version ran the sequence twice with `reset` between the runs, but the d_cosim instance of the sequencer does not survive `reset` (its port counts read 0 in the second run), so everything happens in one transient.
+
+## Multi-finger mirrors off their ratio at ss and ff
+The output stage's drivers were written as one device of W=300 nf=100 (pfet) and W=100 nf=100 (nfet) against one-finger mirror inputs of W=3 and W=1. In the kit's continuous models the corner shift of the threshold is scaled by a width factor taken from the instance's total W, so at ss and ff the drivers got a different shift from their mirror inputs, and the x100 ratios moved by several percent in opposite directions on the p and n sides. That imbalance railed the common-mode loop at ss (output common mode 0.31 V at 1.2 V). At tt the factor has no effect. Writing each driver as its unit with m=N mult=N on the kit device gives exactly N units at every corner, scales the kit's mismatch draw by 1/sqrt(W L mult), and simulates as fast as one device (1400 repeated instances made a transient too slow to finish). With only this change the zero-input common mode at ss moved from 0.31 V to 0.60 to 0.62 V (common, ss, schematic).
