@@ -51,3 +51,14 @@ The iqui bench set its envelope steps from the planned IGAIN of 900 nA, so with 
 
 ## Multi-finger mirrors off their ratio at ss and ff
 The output stage's drivers were written as one device of W=300 nf=100 (pfet) and W=100 nf=100 (nfet) against one-finger mirror inputs of W=3 and W=1. In the kit's continuous models the corner shift of the threshold is scaled by a width factor taken from the instance's total W, so at ss and ff the drivers got a different shift from their mirror inputs, and the x100 ratios moved by several percent in opposite directions on the p and n sides. That imbalance railed the common-mode loop at ss (output common mode 0.31 V at 1.2 V). At tt the factor has no effect. Writing each driver as its unit with m=N mult=N on the kit device gives exactly N units at every corner, scales the kit's mismatch draw by 1/sqrt(W L mult), and simulates as fast as one device (1400 repeated instances made a transient too slow to finish). With only this change the zero-input common mode at ss moved from 0.31 V to 0.60 to 0.62 V (common, ss, schematic).
+
+## Processor accuracy at ss and ff
+The first processor held its laws only at tt. In the qproc bench IQUI was 94% off at ss and 67% at ff, and IRET 30% and 60%. The IENV copy ran 14% high at ff because its drain sat near 1.2 V against the diode's 0.3 V at L = 2, TL1's four loop devices sat at drain voltages from 0.28 V to 1.08 V, the gain simulator's output drain sat at 0.18 to 0.71 V against the preamp output's 0.55 to 0.73 V, and the two pairs of each TL loop saw different body effect because their shared sources sit at different voltages. These attempts were made (qproc, schematic, no mismatch):
+
+| Attempt | Change | IQUI error tt, ss, ff | IRET error tt, ss, ff |
+|---|---|---|---|
+| 1 | the first processor | 20.7%, 93.9%, 67.4% | 21.7%, 29.5%, 59.7% |
+| 2 | each TL pair in its own p-well on its source, a cascode on TL1's output, stacked-diode IENV mirror, quarter currents (scratch netlist, iqui pin held at VDD - 0.25 V) | 11.1%, 22.6%, 18.7% | 10.8%, 12.1%, 59.4% |
+| 3 | equal cascodes on all four loop drains, cascoded IENV and IBIAS mirrors, TL1 fed IENV/2, IENV/2 and IGAIN/4, TL2 and TL3 fed IGAIN/4, 2 IQUI and 2 IBIAS, a 1:1 IQUI mirror, the gain simulator as an instance of preamp_half with its output held at vmid by a copy of the output stage's common gate, the limit on TL1's follower | 9.1%, 12.3%, 4.9% | 11.3%, 11.2%, 13.0% |
+
+Attempt 3 is built. Its limit reads 1.54 to 1.63 uA, and the supply of the block is 3.6 uA at tt. The IQUI error left at ss comes from the slope factor of XN3 rising at its density near 420 nA, and the IRET error from XC4 entering triode at low IQUI at ff. IGAIN matches a preamp half fed the same 9 nA within 1.4% at tt and 5.8% at ff, but the halves idle at 4 nA, where their gain is about 9% higher at tt, so IGAIN against the halves' own gain reads 11.9% at tt and 18.9% at ff. The three rows stay pending with these figures.
