@@ -13,10 +13,10 @@ xbias ibias 0 norton level={ibias_nom}
 xvc vc 0 vc_source vc27={vc27_max}
 
 * processor outputs, pfet mirrors fed from Norton sources
-xquiet quiet 0 norton level={iqui}
+xquiet 0 quiet norton level={iqui}
 XQD quiet quiet vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XQO iqui quiet vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xreturn retg 0 norton level={iret}
+xreturn 0 retg norton level={iret}
 XRD retg retg vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XRP iretp retg vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XRN iretn retg vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58

@@ -52,6 +52,13 @@ XDBK ibias vcase ibias_d vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as
 XNB bias_c ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 90 nA into the pfet bank
 XNBK bias_p vcase bias_c vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* start the cascode bias
+* vcase comes from bias_p, which needs IBIAS through XNBK, whose gate is vcase.
+* While that loop is dead, the IBIAS input floats up and XSU lifts vcase. Once
+* IBIAS flows the input sits near 0.3 V, under vcase, and XSU is off.
+XSU vdd ibias vcase vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ regular Vt, so it stays off with the input at its operating point
 XPB1 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ ten units of W=10 L=8, 9 nA each
 XPB2 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
