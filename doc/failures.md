@@ -62,3 +62,15 @@ The first processor held its laws only at tt. In the qproc bench IQUI was 94% of
 | 3 | equal cascodes on all four loop drains, cascoded IENV and IBIAS mirrors, TL1 fed IENV/2, IENV/2 and IGAIN/4, TL2 and TL3 fed IGAIN/4, 2 IQUI and 2 IBIAS, a 1:1 IQUI mirror, the gain simulator as an instance of preamp_half with its output held at vmid by a copy of the output stage's common gate, the limit on TL1's follower | 9.1%, 12.3%, 4.9% | 11.3%, 11.2%, 13.0% |
 
 Attempt 3 is built. Its limit reads 1.54 to 1.63 uA, and the supply of the block is 3.6 uA at tt. The IQUI error left at ss comes from the slope factor of XN3 rising at its density near 420 nA, and the IRET error from XC4 entering triode at low IQUI at ff. IGAIN matches a preamp half fed the same 9 nA within 1.4% at tt and 5.8% at ff, but the halves idle at 4 nA, where their gain is about 9% higher at tt, so IGAIN against the halves' own gain reads 11.9% at tt and 18.9% at ff. The three rows stay pending with these figures.
+
+## Common-mode loop railed at ss and ff
+The first output stage idled with its common-mode loop railed at every corner (output common mode 0.09 to 0.12 V in a free operating point, 0.23 to 0.34 V in a transient at ss). Three causes were measured: the multi-finger ratio error above, the mirror inputs at other drain voltages than their drivers (XMCN sat in triode, so nn was XN1's own Vgs), and the residue of the 90 nA XIBN/XIBC pair, up to 30% of the small half's inversion current at ss. The +-25 IRET injectors could not cover any of it. Three designs were tried (scratch netlists of the output stage, driven as in the path bench):
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | unit mirrors, the n input regulated by a pfet common gate, injectors from a 4% copy of the n driver and a 1% copy of the p driver | the n regulation could not work (a pfet common gate cannot lift gn above nn), and one half's n/p ratio had sigma 14.6% in 20 samples against the injectors' -3% to +1% |
+| 2 | the inversion at four times the half current, an nfet common gate behind a level-shifting follower, injectors at 5% and 2.7% of the drivers plus 24 IRET | common mode within 10 mV at zero input at every corner, but the follower left XND 0.36 mA at ss full drive (swing about 0.6 Vpp) and the injectors railed in 10 of 20 samples |
+| 3 | nn held at a fixed low level from an IBIAS diode with gn taken from the common gate's drain, the inversion cascoded, 1 pF from op to gp and from nn to gn, and the loop acting on both n gains together by steering a copy of XP3 into nn (up to +-25%) | built; common mode within 6 mV at every corner and in 20 samples, swing 1.93 Vpp at ss |
+
+## Start-up stalled by the processor's cascode bias
+With the rebuilt output stage the start-up bench read 12 ms at tt and 13 ms at ss. The processor's IBIAS diode was cascoded by XDBK, whose gate vcase is made from bias_p, which needs IBIAS through XNBK, whose gate is vcase too. Until leakage broke the loop the IBIAS input floated up (to 6.4 V at tt through the source's 100 Mohm) and the string stalled for 7.5 ms at tt and 17 ms at ss. A small regular-Vt nfet (XSU) from vdd to vcase, gated by the IBIAS input, now lifts vcase while the input floats and is off once IBIAS flows. The bench reads 0.34, 0.36 and 0.28 ms at tt, ss and ff (startup, schematic).
