@@ -15,9 +15,9 @@ vsp vdd vdd_sp 0
 vpa vdd vdd_pa 0
 vos vdd vdd_os 0
 vtm vdd vdd_tm 0
-xqp ienv ibias vc iqui iretp iretn iqui_t iret_t igain_t vdd_qp 0 qprocessor
-xsp iin iqui ip in ibias vdd_sp 0 phase_splitter
-xpa ip in vc op on ibias vdd_pa 0 preamp
+xqp ienv ibias vs iqui iretp iretn iqui_t iret_t igain_t vdd_qp 0 qprocessor
+xsp iin iqui ip in ibias vs vdd_sp 0 phase_splitter
+xpa ip in vc vs op on ibias vdd_pa 0 preamp
 xos op on iretp iretn ibias outp outn vcm vdd_os 0 output_stage
 xtm iqui_t iret_t igain_t vcm 0 0 0 0 tpin vdd_tm 0 test_mux
 cwq iqui 0 30f
@@ -26,6 +26,7 @@ cwn in 0 30f
 cwop op 0 50f
 cwon on 0 50f
 cwb ibias 0 100f
+cws vs 0 50f
 
 * receiver and pads
 xload outp outn receiver r=800

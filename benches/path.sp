@@ -23,8 +23,8 @@ XRN iretn retg vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=
 XBD ibias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * blocks under test, each loaded by the next
-xsplit iin iqui ip in ibias vdd 0 phase_splitter
-xpre ip in vc op on ibias vdd 0 preamp
+xsplit iin iqui ip in ibias vs vdd 0 phase_splitter
+xpre ip in vc vs op on ibias vdd 0 preamp
 xout op on iretp iretn ibias outp outn vcm vdd 0 output_stage
 xload outp outn receiver r=800
 xpads outp outn 0 output_pads

@@ -26,7 +26,7 @@ bvc vc_s 0 v = v(vc27)*(temper+273.15)/300.15
 rvc vc_s vc 10k
 
 * device under test
-XQ ienv ibias vc iqui_o iretp_o iretn_o iqui_t_o iret_t_o igain_t_o vddq 0 qprocessor
+XQ ienv ibias vs iqui_o iretp_o iretn_o iqui_t_o iret_t_o igain_t_o vddq 0 qprocessor
 
 * iqui pin held at the splitter's level, VDD/2 + 0.3 V, and at VDD - 0.15 V from
 * 100 us to 20 us before the end of every step
@@ -45,7 +45,7 @@ iip vdd ip_s pwl(0 4n 2.4m 4n 2.41m 40n)
 vmip ip_s ip 0
 iin vdd in_s pwl(0 4n 2.4m 4n 2.41m 40n)
 vmin in_s in 0
-XA ip in vc op on ibias vdd 0 preamp
+XA ip in vc vs op on ibias vdd 0 preamp
 vop op_s 0 {vdd/2}
 vmop op_s op 0
 von on_s 0 {vdd/2}
@@ -55,7 +55,7 @@ vmon on_s on 0
 XRB ref_bias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRP ref_bias ref_bias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 fref vdd ref_in vmbias 0.1
-XH ref_in vc ref_out ref_bias vdd 0 preamp_half
+XH ref_in vs ref_out ref_bias vdd 0 preamp_half
 vref ref_s 0 {vdd/2}
 vmref ref_s ref_out 0
 

@@ -103,8 +103,8 @@ XEA2 vctrl vref eat vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=2.9 as=2.9 
 XEL1 ea1 ea1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ lvt load leaves room at ss
 XEL2 vctrl ea1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCC vctrl vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 mult=1
-+ $ dominant pole of the common-mode loop
+XCC vctrl vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 mult=1
++ $ dominant pole, 7 pF; 3.2 pF rang back 21% after a common-mode kick at ff
 
 * wire estimates
 CWP outp vss 100f

@@ -1,43 +1,57 @@
 * controllable preamplifier
 
-* one half: diode on a VC-regulated source, output on vss, A = 0.5*exp(VC/UT)
-.subckt preamp_half iin vc out pbias vdd vss
-XMIN iin iin sa vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=4 ad=7.25 as=7.25 pd=51.16 ps=51.16
-+ $ 25 nA/sq at 5 uA, narrow enough that the diode keeps Vds above 4 UT at the floor
-XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16
+* one half, A = 0.5*exp((vs - vss)/UT) with the diode on the shared source node
+* The pbias port is kept for the processor's gain simulator and is not used inside.
+.subckt preamp_half iin vs out pbias vdd vss
+XMIN iin iin sa vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=8 ad=14.5 as=14.5 pd=102.32 ps=102.32
++ $ 25 nA/sq at 5 uA, L = 1 against DIBL with out at vmid
+XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1 nf=4 ad=7.25 as=7.25 pd=51.16 ps=51.16
 + $ half of XMIN, 100 nA/sq at the 10 uA peak
-
-* source node follows VC
-XSINK sa drive vss vss sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16
-+ $ sinks 5 uA within 1 mV at VC = 0
-XSTAND sa pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ 45 nA standing current keeps XSINK awake
-XTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ 90 nA tail
-XINP d1 sa tail vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
-+ $ large area for offset, VC sets the gain directly
-XINM drive vc tail vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
-+ $ matched to XINP
-XLD1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ long-L mirror load for gain at 45 nA
-XLD2 drive d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCC drive sa sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1
-+ $ Miller split, 0.2 pF
-
-* wire estimates
+RSA sa vs sky130_fd_pr__res_generic_m1 w=4 l=20
++ $ metal strap from the diode's source to the shared node
 CWI iin vss 20f
-CWS sa vss 20f
 .ends
 
-.subckt preamp ip in vc op on ibias vdd vss
+* source node driver
+* A flipped voltage follower sinks both diode currents and a slow amplifier trims its level to VC.
+.subckt source_driver vs vc pbias vdd vss
+
+* flipped voltage follower
+XFB fd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
++ $ about 0.8 uA through the follower sets its gm at idle
+XFF fd vg vs vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ $ L = 1 for intrinsic gain, a larger gate on vs rings at 5 uA
+XSINK1 vs fd vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ $ small gate keeps the follower fast, 250 nA/sq at 10 uA
+XSINK2 vs fd vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* level trim to VC
+XTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ about 130 nA tail
+XINP d1 vc tail vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=5.8 pd=45.16 ps=45.16
++ $ 80 um2 for offset, VC is a gate only
+XINM vg vs tail vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=5.8 pd=45.16 ps=45.16
+XLD1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ long mirror load for gain at 65 nA
+XLD2 vg d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Load the trim output with 10 pF so its loop stays far below the follower's own.
+XCT vg vss sky130_fd_pr__cap_mim_m3_1 W=50 L=100 mult=1
+
+* wire estimates
+CWS vs vss 40f
+.ends
+
+.subckt preamp ip in vc vs op on ibias vdd vss
 
 * bias, 90 nA copy of IBIAS
 XNB pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 1:1 with the processor's IBIAS diode
 XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ reference for tails and standing currents
++ $ reference for the follower and the trim tail
 
-* two halves, each with its own VC node
-XPOS ip vc op pbias vdd vss preamp_half
-XNEG in vc on pbias vdd vss preamp_half
+* one source node for both halves
+* Drive both sources from one node so that no amplifier offset separates the two gains.
+XDRV vs vc pbias vdd vss source_driver
+XPOS ip vs op pbias vdd vss preamp_half
+XNEG in vs on pbias vdd vss preamp_half
 .ends

@@ -42,7 +42,7 @@ CWU u vss 10f
 * the gain simulator is an instance of the preamp's own half
 .include preamp.spice
 
-.subckt qprocessor ienv ibias vc iqui iretp iretn iqui_t iret_t igain_t vdd vss
+.subckt qprocessor ienv ibias vs iqui iretp iretn iqui_t iret_t igain_t vdd vss
 
 * bias reference
 XDB ibias_d ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -92,7 +92,7 @@ XPPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 + $ the preamp's bias diode
 XPGI gain_in bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ one bank unit, 9 nA
-XHALF gain_in vc gain_out pbias vdd vss preamp_half
+XHALF gain_in vs gain_out pbias vdd vss preamp_half
 
 * mid-supply reference, as the output stage
 XRV1 vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=2000
