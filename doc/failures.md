@@ -34,6 +34,8 @@ At tt the thd bench first read under 0.9% into 6 kohm but 1.3%, 2.4% and 3.2% in
 
 Narrower still (W = 50 and 25) gave 2.65% and lost the function row, so attempt 3 was kept. Later the thd bench took the slope of the gain law from the gain bench (0.84 in place of an estimate of 0.9), which sets its lower gain points more exactly. The row stays pending with 2.92% at tt into 800 ohm as its best figure (thd, tt, schematic). The remaining distortion grows with the gain at a fixed output, which points at the small half near the crossover rather than the drivers.
 
+A fourth attempt came with the rebuilt splitter and preamp: the preamp half at L = 1 (XMIN 200/1, XMOUT 100/1) on one source node shared by both halves, which cuts the halves' gain difference from a sigma of 24% to about 2% in 20 samples. The landed first string read 2.92% at tt. The rebuilt string reads 3.47% at tt, 3.53% at ss and 3.44% at ff into 800 ohm at A = 83 and 60 nA, and 0.92% into 6 kohm (thd, schematic). A DC sweep of the half with its source held gives a gain of 230, 199, 140 and 116 at 1, 4, 40 and 100 nA at tt, because the lvt slope factor rises from 1.30 below 0.2 nA per square to 1.43 at 10 nA per square, and the output device runs at A times the input's density. Keeping the output device under about 2 nA per square at its 10 uA peak needs a W/L near 5000, about 10 pF of gate in weak inversion at L = 1, while the 4 nA input node has 3.9 pF in all for 8 kHz (1 pF of it the source). A lifted output source with a width ratio of 10 cut the droop to about 15%, but spread the gain by 4 to 5 dB across corners at a fixed VC and lost the function row at ss, so it was dropped. The row stays pending as out of reach with this gain law.
+
 ## Step response spikes
 The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as over 1000% overshoot against the small final change at every corner. The envelope and common-mode steps settle without overshoot. The spike has not been traced yet. The row stays pending.
 
@@ -74,3 +76,27 @@ The first output stage idled with its common-mode loop railed at every corner (o
 
 ## Start-up stalled by the processor's cascode bias
 With the rebuilt output stage the start-up bench read 12 ms at tt and 13 ms at ss. The processor's IBIAS diode was cascoded by XDBK, whose gate vcase is made from bias_p, which needs IBIAS through XNBK, whose gate is vcase too. Until leakage broke the loop the IBIAS input floated up (to 6.4 V at tt through the source's 100 Mohm) and the string stalled for 7.5 ms at tt and 17 ms at ss. A small regular-Vt nfet (XSU) from vdd to vcase, gated by the IBIAS input, now lifts vcase while the input floats and is off once IBIAS flows. The bench reads 0.34, 0.36 and 0.28 ms at tt, ss and ff (startup, schematic).
+
+
+## Splitter headroom and the split law at ss
+At ss, 1.2 V, 0 C the first splitter's iqui pin sat at 1.19 V and asking for 1.5 uA delivered 24.7 nA, because pfet_01v8 needs 0.86 to 0.93 V of Vsg at 1.5 uA and the lvt pair another 0.40 to 0.50 V. Three splitters were tried (scratch netlists with transistors only, unless stated):
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | pfet_01v8_lvt pair on a common well, gates driven by a servo holding the middle node at VDD/2, a conveyor mirror driven by a follower | fitted at ss with an ideal servo, but the follower loop overshot 49 to 72% from 60 nA to 5 uA, a five-transistor servo could not reach the gate level needed, and the split product fell to 0.09 of IQUI^2 at +5 uA |
+| 2 | all four loop devices on a bulk at the middle node, a two-stage transistor servo, a wide lvt composite conveyor | iqui pin 1.01 V at ss with 1.43 uA, but the lvt conveyor leaked about 100 nA at ff, 70 C (zero-input error -120 uA), and its pole at 4 nA was 3.3 kHz |
+| 3 | attempt 2's loop with XD2 and XMP as 400/0.5 units, XD2's drain on a replica of the preamp diode on the shared source node, the landed pfet_01v8 conveyor with a cascoded copy, a 1 pF capacitor across XMC, and cascoded bias sinks | built; floor 1.39, 1.52 and 1.29 at tt, ss and ff, zero-input load current 0.35 to 1.55 uA |
+
+In the build XD1 and XMN went from 200/1 to 100/1: at 200/1 XD1's own Vgs, which is its Vds, was 32 mV at 2.2 nA and 70 C, and the halves idled 25% above IQUI. With four pfet units the bandwidth read 7.98 kHz at tt, so three units are used, which reads 8.46 kHz at tt and keeps the floor at ss at 1.52. At A = 1 and a 5 uA peak the low-gain floor still reads 2.52 at ss and 2.05 at ff (floor, sweep 1, schematic), so that row stays pending.
+
+## Bandwidth margin at maximum gain
+The rebuilt string idles with IQUI near 2.2 nA at maximum gain, not the planned 4 nA, because IGAIN is read at the half's small-signal gain (about 155 at its 9 nA feed) while the function row trims VC27 at the large-signal gain. The splitter input node and the preamp input then both sit near 12 to 14 kHz, and the bandwidth reads 8.46 kHz at tt, 9.04 at ss and 8.50 at ff (bw, schematic). Raising IQUI would raise every driver's idle current by the same factor.
+
+## Trapezoidal ringing in the start-up run
+After the rebuild the start-up bench read 12 ms at tt with the right end state. The supply current rang by 5% around its final value at exactly two time steps (10 us at a 5 us step, 2 us at a 1 us step), which is the trapezoidal rule's ringing on a stiff node, not a circuit oscillation. Every simulation now uses Gear integration ([spice] options in the configuration), and the bench reads 0.69, 0.48 and 0.71 ms.
+
+## Common-mode loop ringing at ff
+In the string the common-mode kick at IENV = 60 nA swung back 21% at ff with the 3.2 pF dominant-pole capacitor. At 7.2 pF the worst stability case reads 2.6, 2.2 and 2.8% at tt, ss and ff (stability, schematic), and the common mode and swing rows are unchanged.
+
+## Path bench fed no IQUI or IRET
+The path bench's Norton sources for IQUI and IRET pushed current into their pfet diodes instead of pulling it out, so both currents were zero and its figures meant nothing. The sources now sink from the diodes.
