@@ -90,7 +90,7 @@ The plan of the string was reviewed before design by readers who had only the sp
    * - 16
      - The processor budget was undercounted.
      - budget
-     - 4.2 uA for the processor alone in the qproc bench at tt. The iq bench gives 116.9 uA for the string.
+     - 3.6 uA for the rebuilt processor alone in the qproc bench at tt. The iq bench gives 98.4 uA for the rebuilt string (116.9 uA for the first one).
      - iq
    * - A1
      - The floor rises up to nine-fold below maximum gain under the square-root envelope contract.
@@ -112,3 +112,265 @@ The plan of the string was reviewed before design by readers who had only the sp
      - risks stability in test
      - Fixed. The test pin reads its own resistor pair across the outputs, outside the loop.
      - iqui (test mode run)
+
+
+Review of the first string
+--------------------------
+
+The first string was reviewed after it ran at tt, ss and ff. Each finding was checked in a short run before a circuit was changed. The table gives what the check found, the fix that was built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 34 18
+
+   * - #
+     - Finding as checked
+     - Severity
+     - Fix taken
+     - Covered by
+   * - S1
+     - The first stability deck read the receiver voltage (L di/dt of 10 mH) and divided by a small final change, 3718% at tt, while the receiver current had no overshoot (stability, tt).
+     - bench measures the wrong quantity
+     - Each step is seen on its own loop: receiver and driver currents for input steps, supply and the processor's IQUI and IRET outputs for envelope steps, both preamp source nodes for VC steps, the control node and the output common mode for a common-mode kick. A response under five times its ripple reads 1000%.
+     - stability at tt, ss and ff
+   * - S2
+     - Confirmed. Free operating point 0.09 to 0.12 V of common mode, 0.23 to 0.34 V in a transient at ss. The main cause found was the kit's corner shift on nf=100 drivers, then drain voltages and the XIBN/XIBC residue.
+     - breaks swing, startup, own common-mode rows
+     - Unit mirrors written as m=N, the n input regulated on a fixed low node, the inversion cascoded at nine units, the loop acting on both n gains together (design failures, common-mode loop).
+     - common_mode at every corner, common_mode_mismatch in 20 samples, swing at ss
+   * - S3
+     - Confirmed: 100 (In - Ip) at the preamp outputs read -22.5, -22.8 and -20.6 uA at tt, ss and ff. A second cause was found: the input idled 42 to 145 mV away from the source's VDD/2 return, and each 10 mV is about 1 uA at the load.
+     - raises IQ, offsets the receiver
+     - A servo holds the splitter's middle node, and so the input, at VDD/2. The conveyor's copy is cascoded to its diode's drain level, its bias cut and its bias pair drain-matched and cascoded.
+     - zero_input_load at every corner
+   * - S4
+     - Confirmed: at ss, 1.2 V, 0 C, 1.5 uA asked gave 24.7 nA with the pin at 1.1995 V. pfet_01v8 needs 0.86 to 0.93 V of Vsg there, so the stack cannot fit with it.
+     - breaks driver_floor at ss
+     - The four loop devices sit on a common bulk at the middle node (the nfets in an isolated p-well), and the pfet pair is pfet_01v8_lvt with its gates on the servo. The pin sits near 1.0 V at ss with 1.5 uA.
+     - floor at ss, crossings
+   * - S5
+     - Confirmed in kind: the simulator's drain sat at 0.18 to 0.71 V against the preamp output's 0.55 to 0.73 V, and it was 3 to 21% off a loaded half. The supply was 116.9 uA at tt.
+     - thin margin on quiescent
+     - The simulator is an instance of preamp_half on the halves' own source node, with its output held at vmid by a copy of the output stage's common gate. The budget bench gives the supply by block.
+     - processor_igain, quiescent, budget
+   * - S6
+     - Confirmed, with a wider cause: the lvt slope factor rises from 1.30 below 0.2 nA per square to 1.43 at 10, so wider or longer output devices help little. Holding XMOUT under about 2 nA per square at 10 uA needs about 10 pF of gate against the 3.9 pF budget of the 4 nA input.
+     - breaks thd
+     - No fix within the bandwidth budget. The halves now share one low-impedance source node, which removes the 24% sigma of gain difference between them. The row stays pending with its figure.
+     - thd, pending
+   * - S7
+     - Confirmed: IQUI 20.7, 93.9 and 67.4% off in the qproc bench, IRET 21.7, 29.5 and 59.7%.
+     - breaks the quiescent law
+     - Equal cascodes on all four loop drains, TL pairs in their own p-wells, cascoded copies (design failures, processor accuracy). IQUI 9.1, 12.3 and 4.7% off at tt, ss and ff.
+     - processor_iqui, processor_iret, pending where missed
+   * - S8
+     - Confirmed: at ss the first string settled into the railed state and passed.
+     - bench cannot fail a wrong end state
+     - The bench reads 13 ms unless the ramped run ends within 25 mV of VDD/2 and within 10% of the supply of a run started at the operating point.
+     - startup at every corner
+   * - S9
+     - Confirmed: make exited with an error on a missed row.
+     - first use
+     - make prints the results table and exits 0 unless a bench gave no figure. make test stays the gate.
+     - make, make test
+   * - S10
+     - Confirmed: the ends sat at about 4.7 nA and 490 nA at tt.
+     - bench range
+     - The bench reads IGAIN first and aims the envelope at 4.5 nA to 550 nA, and fails when the ideal IQUI does not reach below 5 nA and above 500 nA.
+     - iqui, 20 samples
+   * - R1
+     - The floor cases at A = 10 and A = 1 were not run.
+     - target contradicts the plan
+     - The floor bench sweeps A = 10 and A = 1 at 60 nA, 600 nA and 5 uA against the maximum-gain reference, with the gain-aware envelope.
+     - floor_low_gain
+   * - R2
+     - The processor's IQUI chain areas were checked in the rebuilt cell.
+     - risks iqui after a resize
+     - The IENV diode and its copies and TL1's loop devices are 200 um2 or more, the IGAIN and IQUI copies 100 um2 or more.
+     - iqui, 20 samples
+   * - R3
+     - Confirmed by three designs: a class-A injector could not cover the n/p mismatch, whose sigma was 5.2% per half at idle density.
+     - breaks quiescent or common mode
+     - The loop acts on both n gains together (up to +-25%) by steering a copy of XP3 into nn, at 1.7 uA of idle current. IRET sets a small standing part of the steered current at a ratio of one.
+     - common_mode_mismatch, floor
+   * - R4
+     - The IENV step was seen only on the supply.
+     - bench can pass a broken loop
+     - The envelope cases also observe the processor's IQUI output and IRET outputs.
+     - stability at every corner
+
+
+Review of the repairs
+---------------------
+
+The changes of topology were reviewed before they were built, by readers who had only the specification, the plan, the earlier reviews and the proposals. The output stage and the splitter were each proposed three times. P findings are on the first proposals, Q on the second output stage and V on the third splitter and preamp. The plan is changed as these rows say: the splitter's pfet pair is pfet_01v8_lvt, the common-mode loop acts on both n gains instead of injecting at the outputs, and the splitter, preamp and processor share the preamp's source node vs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 34 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Output stage, first proposal: one half's n/p ratio had sigma 14.6% in 20 samples, against injectors of -3% to +1% of the drivers.
+     - breaks common mode
+     - The loop acts on the n gains instead of injecting at the outputs (Q3).
+     - common_mode_mismatch
+   * - P2
+     - A pfet common gate on the n input cannot lift gn above nn; nn stayed at XN1's own Vgs.
+     - risks swing
+     - nfet common gate on a fixed low nn (Q1).
+     - swing at ss
+   * - P3
+     - At ss the common mode sat 74 mV high because one half idled at 0.3 to 0.5 uA upstream.
+     - risks swing
+     - Equal halves upstream (S3, S4) and the n-gain loop.
+     - common_mode
+   * - P4
+     - The splitter's follower-driven conveyor overshot 49 to 72% for In from 60 nA to 5 uA.
+     - breaks stability
+     - The follower was dropped. The conveyor is the landed common-gate form, cascoded, with a capacitor across XMC.
+     - stability
+   * - P5
+     - The first servo could not drive the pfet gates below 0.245 V at ss, so it railed above 13 nA; the figures were taken with an ideal stand-in.
+     - breaks S4
+     - Two-stage transistor servo with a pfet_01v8_lvt input pair.
+     - floor at ss
+   * - P6
+     - At +5 uA, 135 nA and ss the split product fell to 0.09 of IQUI^2.
+     - breaks driver_floor
+     - Loop devices at L = 1 and matched drains, XMP as four units of 400/0.5 (V1).
+     - floor at ss
+   * - P7
+     - The zero-input load current was -20.6 uA at ff and the copy 5.9% high at tt.
+     - breaks zero_input_load
+     - Cascoded copy, smaller bias, drain-matched bias pair (V6).
+     - zero_input_load
+   * - P8
+     - A lifted output source spread the gain by 5.0 dB across corners at a fixed VC.
+     - breaks function at ss
+     - Dropped; the landed gain law spreads about 1.6 dB.
+     - func, gain
+   * - P9
+     - The two landed preamp halves' gains differed with sigma 24% in 20 samples.
+     - breaks thd_mismatch
+     - One shared source node, held by a flipped voltage follower trimmed by the VC amplifier; sigma about 2% in 20 samples.
+     - thd, stability
+   * - P10
+     - The three proposals quoted three op voltages.
+     - interface
+     - op and on are held at vmid by XMC at a constant 5.5 nA from a replica; the processor copies the same parts.
+     - processor_igain
+   * - P11
+     - The processor's IQUI limit stopped near 730 nA.
+     - breaks floor_low_gain
+     - 1:1 IQUI mirror and the limit on TL1's follower; 1.54 to 1.63 uA.
+     - qproc
+   * - P12
+     - IQUI 22.6% off at ss and IRET 59.4% at ff; TL2 and TL3 saw 1 nA.
+     - breaks processor rows
+     - Cascodes on all four loop drains, TL2 and TL3 fed 2 IQUI and 2 IBIAS.
+     - processor_iqui, processor_iret
+   * - P13
+     - A quarter-current IQUI mirror settled in 267 us at 5 nA.
+     - bench
+     - No quarter-current mirror on the IQUI path; 43 to 58 us.
+     - iqui
+   * - P14
+     - IRET had no use once the injectors went.
+     - interface
+     - The ports stay; IRET sets a standing part of the common-mode actuator at a ratio of one, costing 0.18 uA at idle.
+     - iq
+   * - P15
+     - The splitter loop uses pfet_01v8_lvt where the plan's table named pfet_01v8.
+     - requirement
+     - Kept, because pfet_01v8 would need its gates below vss at ss with 1.5 uA. The specification names device types only for the processor's loops.
+     - this table, README
+   * - P16
+     - The splitter left 0.12 V to the IQUI output, which asked for 0.25 V.
+     - interface
+     - The output device carries its current within 2% at 0.15 V; the pin sits near 1.0 V at ss.
+     - qproc, floor
+   * - Q1
+     - No level-shifting follower on the n side works at both ss full drive and ff idle.
+     - breaks swing
+     - Follower removed, gn on the common gate's drain, nn from an IBIAS diode.
+     - swing at ss
+   * - Q2
+     - The p input loop overshot 59% at idle with 0.35 pF on op.
+     - breaks stability
+     - 1 pF from op to gp and from nn to gn.
+     - stability
+   * - Q3
+     - Three sigma of the n/p mismatch needed about three times the injectors' range.
+     - breaks common_mode_mismatch
+     - The n-gain actuator.
+     - common_mode_mismatch
+   * - Q4
+     - The loop railed at full drive without mismatch.
+     - risks swing
+     - Follows from Q3.
+     - common_mode
+   * - Q5
+     - 24 times IRET in the injectors added 0.48 uA of range for 2 uA of idle and 100 uA at overload.
+     - budget
+     - IRET at a ratio of one.
+     - iq
+   * - Q6
+     - At ff XMC leaves saturation and op sits 66 mV above vmid.
+     - interface
+     - Stated; the processor's copy uses the same parts and sits the same way at maximum gain.
+     - processor_igain
+   * - Q7
+     - The proposal's idle figures carried an 11% error of the bench's own mirrors.
+     - bench
+     - The idle current is taken from the budget bench of the string.
+     - budget
+   * - Q8
+     - No loop of the stage had been stepped.
+     - bench
+     - Every loop was stepped at idle and full drive in the three corners.
+     - stability
+   * - V1
+     - The negative half's floor ratio was 2.58 at ss and 2.05 at tt.
+     - breaks driver_floor
+     - XD2 and XMP as four units of 400/0.5 and XDR on the source node.
+     - floor
+   * - V2
+     - XDR on the VC input would pull IQUI through the 10 kohm VC source.
+     - interface
+     - XDR's source on the preamp's shared node vs, through a vs port.
+     - gain, floor
+   * - V3
+     - THD at ss from splitter and preamp alone was about 2.06% at 60 nA.
+     - breaks thd
+     - None within the bandwidth budget (S6); the row stays pending.
+     - thd
+   * - V4
+     - The preamp alone spreads 1.61 dB at a fixed VC.
+     - budget
+     - The function row is the check; ss is 0.5 dB under tt.
+     - func
+   * - V5
+     - A second source driver in the gain simulator added an offset of sigma 3 mV.
+     - interface
+     - The simulator sits on the halves' own source node (the processor's vc port carries vs).
+     - processor_igain
+   * - V6
+     - The zero-input load current had sigma 9.3 uA in 20 samples from the conveyor's bias.
+     - budget
+     - Larger bias pair and copy devices; the 2 uA target is held at the corners.
+     - zero_input_load
+   * - V7
+     - The input-node figure was taken without the source's 1 pF.
+     - bench
+     - The benches carry the 1 pF.
+     - bw
+   * - V8
+     - pfet_01v8_lvt in the splitter.
+     - requirement
+     - Recorded here (P15).
+     - this table
