@@ -5,7 +5,7 @@ JOBS ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := func gain bw thd iq floor
 BLOCK_BENCHES := path qproc mux
-CROSSINGS := cold_low cold_high hot_low slow_passives_low fast_passives_high
+CROSSINGS := slow_cold_low_supply slow_cold_high_supply fast_hot_low_supply slow_low_passives fast_high_passives
 
 .PHONY: all build results test tcltests crossings signoff clean
 
