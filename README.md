@@ -1,46 +1,69 @@
 # iserend
 
-iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, which is meant to hold the output drivers at a fixed low floor at every input level and gain. So far the floor has been checked at maximum gain only: from 60 nA to 5 uA peak each driver's minimum stays within a factor of 1.6 of its 60 nA value at tt (floor bench). A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
+iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, which is meant to hold the output drivers at a fixed low floor at every input level and gain. From 60 nA to 5 uA peak at maximum gain each driver's minimum stays within a factor of 1.52 of its 60 nA value at every corner (floor bench). A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
 
 The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Quiescent Current Control for a General-Purpose Hearing Aid Chip" (van der Woerd, Serdijn, Davidse, van Roermund), translated into subthreshold MOS loops of nfet_01v8_lvt and pfet_01v8.
 
 ```
- IIN ──► phase_splitter ──Ip──────────────► preamp (xA) ──A·Ip──► output_stage (x100) ──► OUTP ┐
-          Ip·In = IQUI²  ──In──► conveyor ──►   own VC node ──A·In──►  bridged class AB    ──► OUTN ┘ receiver
-              ▲ IQUI                             ▲ VC                  ▲ IRETP, IRETN      │ VCM (own pair)
- IENV ──► qprocessor ────────────────────────────┴── gain simulator    │                   ▼
- IBIAS ─►  TL1: IQUI = IENV²/IGAIN (limited)     TL2, TL3: IRET ───────┘        test_mux ──► TPIN
- VC ────►  copies of IQUI, IRET, IGAIN ───────────────────────────────────────►   ▲ SEL[3:0]
-                                                              sequencer ───────┘ (TEST_EN, CLK, RST_N → DONE)
+ IIN ──► phase_splitter ──Ip──────────────────────────► preamp (xA) ──A·Ip──► output_stage (x100) ──► OUTP ┐
+          Ip·In = IQUI²  ──In──► conveyor ─────────────►  shared vs  ──A·In──►  bridged class AB    ──► OUTN ┘ receiver
+          mid held at VDD/2     ▲ IQUI                      ▲ VC               ▲ IRETP, IRETN      │ VCM (own pair)
+ IENV ──► qprocessor ───────────┘      gain simulator on vs ┘                  │ n-gain CM loop    ▼
+ IBIAS ─►  TL1: IQUI = IENV²/IGAIN (limited)   TL2, TL3: IRET ─────────────────┘        test_mux ──► TPIN
+          copies of IQUI, IRET, IGAIN ───────────────────────────────────────────────►   ▲ SEL[3:0]
+                                                                   sequencer ───────┘ (TEST_EN, CLK, RST_N → DONE)
 ```
 
 ## Results
 
-Every figure below comes from the transistor netlists of the schematics (nothing is drawn yet), from `signoff run signoff/iserend.toml` with the bench named. The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.166 V, where the string gives A·B close to 10^4 at tt (func reads 0.936 Vpp, so A·B = 9,750).
+Every figure below (schematic netlists, no layout yet) comes from the transistor netlists of the schematics (nothing is drawn yet), from one `signoff run signoff/iserend.toml` with the bench named. The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.1605 V, where the string gives A·B close to 10^4 at tt (func reads 1.00 Vpp from 60 nA). The margin is the worst figure's distance from its limit.
 
-| Row | Limit | tt | Worst over tt, ss, ff | Bench | Status |
-|---|---|---|---|---|---|
-| Output at 60 nA peak, maximum gain, 800 ohm | at least 0.8 Vpp | 0.936 Vpp | 0.936 Vpp (tt) | func | met |
-| Gain span | at least 40 dB | 47.0 dB | 46.6 dB (ff) | gain | met |
-| Smallest gain step | at least 0 dB | 3.80 dB | 3.76 dB (ff) | gain | met |
-| -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 21.2 kHz | 19.3 kHz (ss) | bw | met |
-| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 2.92% (800 ohm), 0.70% (6 kohm) | 4.33% (ss, 800 ohm) | thd | missed, pending |
-| Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.16 Vpp (ss) | swing | missed, pending |
-| Quiescent supply current | at most 120 uA | 116.9 uA | | iq | met at tt |
-| Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.60 | 7.92 (ss) | floor | met at tt and ff, pending |
-| IQUI at the test pin, 20 mismatch samples | at most 30% | 19.8% worst of 20 samples | | iqui | met |
-| Step overshoot of the loops | at most 20% | 3718% | 3718% (tt) | stability | missed, pending |
-| Start-up settling | at most 10 ms | 0.14 ms | 0.18 ms (ss) | startup | met |
-| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | seq (Icarus) | met |
+| Row | Limit | tt | Worst (corner) | Margin | Bench | Status |
+|---|---|---|---|---|---|---|
+| Output at 60 nA peak, maximum gain, 800 ohm | at least 0.8 Vpp | 1.00 Vpp | 0.918 Vpp (ss) | 15% | func | met |
+| Gain span | at least 40 dB | 48.5 dB | 48.3 dB (ss) | 8.3 dB | gain | met |
+| Smallest gain step | at least 0 dB | 4.21 dB | 4.18 dB (ff) | 4.2 dB | gain | met |
+| -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 8.43 kHz | 8.43 kHz (tt) | 5% | bw | met, stretch missed |
+| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 3.47% (800 ohm), 0.92% (6 kohm) | 3.53% (ss, 800 ohm) | -1.5 points | thd | missed, out of reach, pending |
+| THD at the worst 800 ohm point, 20 samples | at most 2% | 4.33% worst sample | | | thd | missed, pending |
+| Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.91 Vpp (ss) | 19% | swing | met |
+| Swing at 1.1 V (stretch) | at least 1.6 Vpp | 1.73 Vpp | 0.96 Vpp (ss) | | swing | stretch missed |
+| Quiescent supply current | at most 120 uA | 98.4 uA | | 18% | iq | met |
+| Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.39 | 1.52 (ss) | 24% | floor | met |
+| Driver floor at A = 10 and A = 1 | at most 2 | 1.93 | 2.52 (ss) | -26% | floor, sweep 1 | missed, pending |
+| IQUI at the test pin, 20 samples | at most 30% | 13.96% worst sample | | 16 points | iqui | met |
+| Step overshoot of the loops | at most 20% | 2.7% | 2.88% (ff) | 17 points | stability | met |
+| Start-up settling to the operating point | at most 10 ms | 0.61 ms | 0.64 ms (ff) | 94% | startup | met |
+| Output common mode against VDD/2 | at most 25 mV | 2.8 mV | 5.9 mV (ff) | 19 mV | common | met |
+| Output common mode, 20 samples | at most 25 mV | 7.2 mV worst sample | | 18 mV | common | met |
+| Zero-input load current | at most 2 uA | 0.81 uA | 1.55 uA (ff) | 0.45 uA | common | met |
+| Processor IQUI against its law | at most 10% | 9.1% | 11.1% (ss) | -1.1 points | qproc | missed, pending |
+| Processor IRET against its law | at most 10% | 10.3% | 15.4% (ff) | -5.4 points | qproc | missed, pending |
+| Processor IGAIN against the halves' gain | at most 10% | 13.2% | 19.5% (ff) | -9.5 points | qproc | missed, pending |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | seq (Icarus) | met |
 
-Rows that are not met, and the parts of the specification that are not built yet (the Verilog-A model, the sequencer's flow, the processor layout and their faults), are listed in `signoff/pending` with their best figure and reason. The design failures met so far are in `doc/failures.md`, and the review of the plan in `doc/design_review.rst`.
+The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own. Rows that are not met, and the parts of the specification that are not built yet (the Verilog-A model, the sequencer's flow, the processor layout, their faults and the datasheet), are listed in `signoff/pending` with their best figure and reason. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF on an input node that has 3.9 pF for the bandwidth. The design failures are in `doc/failures.md`, the reviews of the plan and of the repairs in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI).
+
+## Supply budget
+
+Measured by the budget bench at tt (zero input, maximum gain, test mode off, mean over 5 to 6 ms of a transient, schematic), with each block on its own supply ammeter.
+
+| Block | Current |
+|---|---|
+| output_stage drivers, two pfet drivers | 85.8 uA |
+| output_stage mirror inputs, inversion, common-mode loop, dividers | 6.0 uA |
+| qprocessor | 5.0 uA |
+| preamp, two halves and the source-node driver | 1.04 uA |
+| phase_splitter, level servo and its divider | 0.41 uA |
+| test_mux | 0.14 uA |
+| total | 98.4 uA |
 
 ## Set-up
 
 On a fresh machine of the project's kind, from the repository's root:
 
 ```
-bash .ci/install && make        # install the Debian packages, build, run the main benches at tt
+bash .ci/install && make        # install the Debian packages, build, run the main benches at tt and print their table
 make test                       # the Tcl tests, then signoff run on every configuration
 ```
 
@@ -55,11 +78,23 @@ While designing, run one bench at one corner, for example `signoff sim signoff/i
 | iin | in | signal current from the front end, 60 nA to 5 uA peak |
 | ienv | in | envelope current, 60 nA at zero input |
 | ibias | in | bias current, 90 nA |
-| vc | in | gain control, 0 to 0.166 V at 27 C, PTAT |
+| vc | in | gain control, 0 to 0.1605 V at 27 C, PTAT |
 | outp, outn | out | receiver terminals |
 | tpin | in/out | test pin: reads copies of IQUI, IRET and IGAIN forced at VDD/2, or the output common mode |
 | sel0 to sel3 | in | test selects from the sequencer, one-hot, all low in normal use |
 | vdd, vss | supply | one zinc-air cell |
+
+The front end's current source must return to VDD/2: the splitter holds its input within about 10 mV of VDD/2, and every 10 mV of difference through the source's 100 Mohm is about 1 uA at the load at maximum gain.
+
+| Block | Ports |
+|---|---|
+| phase_splitter | iin iqui ip in ibias vs vdd vss |
+| preamp | ip in vc vs op on ibias vdd vss |
+| output_stage | op on iretp iretn ibias outp outn vcm vdd vss |
+| qprocessor | ienv ibias vs iqui iretp iretn iqui_t iret_t igain_t vdd vss |
+| test_mux | iqui_t iret_t igain_t vcm sel0 sel1 sel2 sel3 tpin vdd vss |
+
+vs is the preamp's shared source node, held at VC by its source_driver; the splitter's drain replica and the processor's gain simulator sit on it too. The splitter's pfet pair is pfet_01v8_lvt, because pfet_01v8 would need its gates below vss at ss with 1.5 uA of IQUI; its nfet pair sits in an isolated p-well, and the processor's TL pairs each in their own.
 
 The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n (asynchronous, active low), test_en, sel[3:0] and done. With test_en high it selects IQUI, IRET, IGAIN and then VCM for DWELL clocks each (1024 in the product, 32 in the transistor benches) and then raises done. test_en low clears it.
 
@@ -72,4 +107,4 @@ The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n (asynchronous, activ
 | rtl, tb | the sequencer, its Icarus testbenches and its ngspice co-simulation fragment |
 | signoff | the locked limits, the configuration and the pending list |
 | tests | tcltest tests of the floor measurement, their inputs, and the planted faults |
-| doc | design review and design failures |
+| doc | design review, design failures and the crossings record |
