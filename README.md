@@ -16,7 +16,7 @@ The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Qu
 
 ## Results
 
-Every figure below (schematic netlists, no layout yet) comes from the transistor netlists of the schematics (nothing is drawn yet), from one `signoff run signoff/iserend.toml` with the bench named. The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.1605 V, where the string gives A·B close to 10^4 at tt (func reads 1.00 Vpp from 60 nA). The margin is the worst figure's distance from its limit.
+Every figure below comes from the transistor netlists of the schematics (nothing is drawn yet), from one `signoff run signoff/iserend.toml` with the bench named. The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.1605 V, where the string gives A·B close to 10^4 at tt (func reads 1.00 Vpp from 60 nA). The margin is the worst figure's distance from its limit.
 
 | Row | Limit | tt | Worst (corner) | Margin | Bench | Status |
 |---|---|---|---|---|---|---|
