@@ -67,12 +67,23 @@ while index < 8
   let case_worst = 0
   foreach name $observed
     let response = $name
+
+    * a failed measure keeps its old value, so start each one from a mark
+    let before = -1e30
+    let after = -1e30
+    let highest = -1e30
+    let lowest = -1e30
+    let ripple = -1e30
     meas tran before avg response from=150u to=199u
     meas tran after avg response from=2m to=2.2m
     meas tran highest max response from=200u to=2.2m
     meas tran lowest min response from=200u to=2.2m
     meas tran ripple pp response from=2m to=2.2m
     let change = after - before
+    if before = -1e30 | after = -1e30 | highest = -1e30 | lowest = -1e30 | ripple = -1e30
+      echo "stability: case $&setting, a measure of $name found nothing"
+      let overshoot = 1000
+    else
     if abs(change) < 5*ripple
       echo "stability: case $&setting, $name moved less than five times its ripple, so no overshoot can be read"
       let overshoot = 1000
@@ -82,6 +93,7 @@ while index < 8
       else
         let overshoot = 100*(lowest - after)/change
       end
+    end
     end
     echo "stability: case $&setting, $name from $&before to $&after, overshoot $&overshoot %"
     if overshoot > case_worst
@@ -94,9 +106,15 @@ while index < 8
     let common = (v(outp) + v(outn))/2
     meas tran settled avg common from=150u to=199u
     let deviation = common - settled
+    let kick = -1e30
+    let back = -1e30
     meas tran kick max deviation from=200u to=2.2m
     meas tran back min deviation from=200u to=2.2m
     let ringing = -100*back/kick
+    if kick <= 0 | back = -1e30
+      echo "stability: case $&setting, the common-mode kick was not found"
+      let ringing = 1000
+    end
     echo "stability: case $&setting, output common mode kicked by $&kick V, swings back $&ringing %"
     if ringing > case_worst
       let case_worst = ringing

@@ -84,7 +84,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/i
 | sel0 to sel3 | in | test selects from the sequencer, one-hot, all low in normal use |
 | vdd, vss | supply | one zinc-air cell |
 
-The front end's current source must return to VDD/2: the splitter holds its input within about 10 mV of VDD/2, and every 10 mV of difference through the source's 100 Mohm is about 1 uA at the load at maximum gain.
+The front end's current source must return to VDD/2, where the splitter's level servo holds the input node, because every 10 mV of difference through the source's 100 Mohm is about 1 uA at the load at maximum gain.
 
 | Block | Ports |
 |---|---|
