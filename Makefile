@@ -4,10 +4,10 @@ SIGNOFF ?= signoff
 JOBS ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := func gain bw thd iq floor
-BLOCK_BENCHES := path qproc mux
+BLOCK_BENCHES := path qproc qgain mux
 CROSSINGS := slow_cold_low_supply slow_cold_high_supply fast_hot_low_supply slow_low_passives fast_high_passives
 
-.PHONY: all build results test tcltests crossings signoff clean
+.PHONY: all build layout plots results test tcltests crossings signoff clean
 
 all: results
 
@@ -18,23 +18,46 @@ build/sequencer_cosim.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s sequencer -P sequencer.DWELL=32 -o $@ $<
 
+# processor layout, drawn by Magic with the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/qprocessor.gds build/extracted/qprocessor.merged.spice
+
+build/layout/qprocessor.gds: layout/qprocessor.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/qprocessor.tcl < /dev/null
+	test -s $@
+
+# extraction with the unit fingers merged, which the benches simulate
+build/extracted/qprocessor.merged.spice: build/layout/qprocessor.gds layout/merge_parallel.tcl
+	$(SIGNOFF) extract layout/extract.toml qprocessor
+	tclsh layout/merge_parallel.tcl build/extracted/qprocessor.spice $@
+
+# picture of the drawn processor for the docs
+plots: doc/qprocessor.png
+
+doc/qprocessor.png: build/layout/qprocessor.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # main benches at the typical corner, with a results table
 # A missed row still exits 0 here; a bench that gave no figure does not.
-results: build
+results: build layout
 	-$(SIGNOFF) sim signoff/iserend.toml $(MAIN_BENCHES) --corner tt -j $(JOBS)
 	@table=build/signoff/iserend.sim.$(subst $() $(),+,$(MAIN_BENCHES))/spec/table.md; \
 	echo; cat $$table; \
 	if grep -q 'not measured' $$table; then echo "results: a bench gave no figure"; exit 1; fi
 
 # what CI runs
-test: build
+test: build layout
 	tclsh tests/ci.tcl -jobs $(JOBS) $(CONFIGS)
 
 tcltests:
 	tclsh tests/run_tests.tcl
 
 # block benches at the crossings of the supply, temperature and passives ranges
-crossings: build
+crossings: build layout
 	tclsh benches/crossings.tcl -jobs $(JOBS) -benches '$(BLOCK_BENCHES)' -corners '$(CROSSINGS)'
 
 clean:

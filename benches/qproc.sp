@@ -20,10 +20,10 @@ renv env_s 0 100Meg
 cenv env_s 0 1p
 vmenv env_s ienv 0
 
-* VC through 10 k, PTAT
+* shared source node at VC, PTAT, behind the source driver's output resistance
 vvc27 vc27 0 pwl(0 {vcmax27} 2.4m {vcmax27} 2.41m {vclow27} 4.3m {vclow27} 4.31m 0)
-bvc vc_s 0 v = v(vc27)*(temper+273.15)/300.15
-rvc vc_s vc 10k
+bvs vs_s 0 v = v(vc27)*(temper+273.15)/300.15
+rvs vs_s vs 1k
 
 * device under test
 XQ ienv ibias vs iqui_o iretp_o iretn_o iqui_t_o iret_t_o igain_t_o vddq 0 qprocessor
@@ -38,26 +38,6 @@ vpinsel pinsel 0 pwl(0 0 0.500m 0 0.501m 1 0.580m 1 0.581m 0 0.800m 0 0.801m 1 0
 + 3.981m 0 4.200m 0 4.201m 1 4.280m 1 4.281m 0 4.500m 0 4.501m 1 4.580m 1 4.581m 0)
 bpin iqui 0 v = v(vdd)/2 + 0.3 + v(pinsel)*(v(vdd)/2 - 0.45)
 vmiqui iqui_o iqui 0
-
-* reference preamp at its idle current, 4 nA a half at maximum gain and 40 nA at
-* A = 10, outputs held at mid-supply
-iip vdd ip_s pwl(0 4n 2.4m 4n 2.41m 40n)
-vmip ip_s ip 0
-iin vdd in_s pwl(0 4n 2.4m 4n 2.41m 40n)
-vmin in_s in 0
-XA ip in vc vs op on ibias vdd 0 preamp
-vop op_s 0 {vdd/2}
-vmop op_s op 0
-von on_s 0 {vdd/2}
-vmon on_s on 0
-
-* reference half at the simulator's own feed, IBIAS/10, output held at mid-supply
-XRB ref_bias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRP ref_bias ref_bias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-fref vdd ref_in vmbias 0.1
-XH ref_in vs ref_out ref_bias vdd 0 preamp_half
-vref ref_s 0 {vdd/2}
-vmref ref_s ref_out 0
 
 * IRET into the output stage's input diodes
 vmretp iretp_o iretp 0
@@ -74,7 +54,7 @@ XRD test_mid 0 0 sky130_fd_pr__res_high_po_0p35 l=50
 
 .control
 set num_threads=1
-save i(vsupply) i(vmbias) i(vmenv) i(vmiqui) i(vmqt) i(vmrt) i(vmgt) i(vmretp) i(vmretn) i(vmop) i(vmon) i(vmip) i(vmin) i(vmref)
+save i(vsupply) i(vmbias) i(vmenv) i(vmiqui) i(vmqt) i(vmrt) i(vmgt) i(vmretp) i(vmretn)
 tran 1u 4.6m
 
 * read every IENV step in two windows, pin at VDD/2 + 0.3 V and at VDD - 0.15 V
@@ -83,8 +63,6 @@ let failed = 0
 let iqui_worst = 0
 let iqui_t_worst = 0
 let iret_worst = 0
-let igain_worst = 0
-let igain_sim_worst = 0
 let index = 0
 while index < length(step_end)
   let t4 = step_end[index] - 20u
@@ -141,34 +119,6 @@ while index < length(step_end)
       end
       if iret_error > iret_worst
         let iret_worst = iret_error
-      end
-    end
-    if index = 0 | index = 7
-      let in_p = -1
-      let in_n = -1
-      let out_p = -1
-      let out_n = -1
-      let out_ref = -1
-      meas tran in_p avg i(vmip) from=$&t1 to=$&t2
-      meas tran in_n avg i(vmin) from=$&t1 to=$&t2
-      meas tran out_p avg i(vmop) from=$&t1 to=$&t2
-      meas tran out_n avg i(vmon) from=$&t1 to=$&t2
-      meas tran out_ref avg i(vmref) from=$&t1 to=$&t2
-      if in_p <= 0 | in_n <= 0 | out_p <= 0 | out_n <= 0 | out_ref <= 0
-        echo "error: the reference preamp was not read in step $&index"
-        let failed = failed + 1
-      else
-        let preamp_gain = (out_p/in_p + out_n/in_n)/2
-        let igain_ideal = preamp_gain*bias/10
-        let igain_error = 100*abs(gain/igain_ideal - 1)
-        let igain_sim_error = 100*abs(gain/out_ref - 1)
-        echo "step $&index: preamp half gain $&preamp_gain, igain error $&igain_error %, against a half at IBIAS/10 $&igain_sim_error %"
-        if igain_error > igain_worst
-          let igain_worst = igain_error
-        end
-        if igain_sim_error > igain_sim_worst
-          let igain_sim_worst = igain_sim_error
-        end
       end
     end
     if index = 0
@@ -260,9 +210,7 @@ if failed = 0
   let iqui_err_pct = iqui_worst
   let iqui_t_err_pct = iqui_t_worst
   let iret_err_pct = iret_worst
-  let igain_err_pct = igain_worst
-  let igain_sim_err_pct = igain_sim_worst
-  print iqui_err_pct iqui_t_err_pct iret_err_pct igain_err_pct igain_sim_err_pct
+  print iqui_err_pct iqui_t_err_pct iret_err_pct
   print iqui_limit_na iqui_limit_low_na iq_ua iqui_overshoot_pct iqui_settle_us
 else
   echo "error: $&failed measures failed, no figures printed"

@@ -52,7 +52,7 @@ while index < 8
     set observed = ( i(vsense) @m.xdut.xos.xpos.xpd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xos.xpos.xnd.msky130_fd_pr__nfet_01v8[id] @m.xdut.xos.xneg.xpd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xos.xneg.xnd.msky130_fd_pr__nfet_01v8[id] )
   end
   if kind = 1
-    set observed = ( i(vdd) @m.xdut.xqp.xpzq.msky130_fd_pr__pfet_01v8[id] @m.xdut.xqp.xprp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xqp.xprn1.msky130_fd_pr__pfet_01v8[id] )
+    set observed = ( i(vdd) v(xdut.xqp.iqui_p) v(xdut.xqp.iretp_n) v(xdut.xqp.iretn_n) )
   end
   if kind = 2
     set observed = ( v(xdut.xpa.xpos.sa) v(xdut.xpa.xneg.sa) )

@@ -9,7 +9,6 @@ XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=25 L=1 m=4 mult=4 ad=7.25 as
 + $ half of XMIN, 100 nA/sq at the 10 uA peak
 RSA sa vs sky130_fd_pr__res_generic_m1 w=4 l=20
 + $ metal strap from the diode's source to the shared node
-CWI iin vss 20f
 .ends
 
 * source node driver
@@ -54,4 +53,8 @@ XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 XDRV vs vc pbias vdd vss source_driver
 XPOS ip vs op pbias vdd vss preamp_half
 XNEG in vs on pbias vdd vss preamp_half
+
+* wire estimates, outside the half because the processor draws its own copy
+CWIP ip vss 20f
+CWIN in vss 20f
 .ends

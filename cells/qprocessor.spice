@@ -1,5 +1,8 @@
 * quiescent current processor
 
+* Wide devices are written as the unit fingers that the layout draws (m=N
+* mult=N), so that each finger gets the corner shift of its own width.
+
 * translinear cell, z = x*u/y
 * Each shared-source pair sits in its own isolated p-well with the bulk on its
 * source, so both sides of the loop see the same slope factor.
@@ -31,12 +34,9 @@ XTQ q y vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58
 * y 1.15 pF. With 0.8 pF on both, an IENV step at A = 10 overshoots by up to 40%,
 * and under 0.9 pF on y, TL2 oscillates when u is four times y.
 XCX x vss sky130_fd_pr__cap_mim_m3_1 W=24 L=24 m=2 mult=2
++ $ two units, the kit's generator draws at most 30 um a side
 XCY y vss sky130_fd_pr__cap_mim_m3_1 W=24 L=24 mult=1
 
-* wire estimates
-CWP p vss 10f
-CWQ q vss 10f
-CWU u vss 10f
 .ends
 
 * the gain simulator is an instance of the preamp's own half
@@ -235,16 +235,4 @@ XPRN2 iretn iretn_n vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=5 mult=5 ad=2.9 a
 XPRN3 iretn iretn_n vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPRN4 iretn iretn_n vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire estimates
-CWB ibias vss 20f
-CWE ienv vss 20f
-CWEP ienv_p vss 20f
-CWF fixed vss 30f
-CWV vcas vss 30f
-CWVE vcase vss 20f
-CWG gain_g vss 40f
-CWO gain_out vss 20f
-CWZ iqui_p vss 30f
-CWI gain_in vss 20f
-CWM vmid vss 10f
 .ends

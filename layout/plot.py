@@ -1,0 +1,20 @@
+"""Render the drawn processor to a small PNG for the docs."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+box = view.active_cellview().cell.dbbox()
+width = 1200
+height = max(200, int(width * box.height() / box.width()))
+print(f"plot: {gds} -> {png}, {box.width():.1f} x {box.height():.1f} um")
+view.save_image(png, width, height)

@@ -100,3 +100,27 @@ In the string the common-mode kick at IENV = 60 nA swung back 21% at ff with the
 
 ## Path bench fed no IQUI or IRET
 The path bench's Norton sources for IQUI and IRET pushed current into their pfet diodes instead of pulling it out, so both currents were zero and its figures meant nothing. The sources now sink from the diodes.
+
+## Wire estimate inside the preamp half
+The processor's first LVS against cells/qprocessor.spice failed on an ideal capacitor: the 20 fF wire estimate on a half's input sat inside `preamp_half`, which the gain simulator now draws. The estimate moved to the preamp's own subcircuit (one on each half's input), where the string still simulates it, and the processor's estimated wire loads were dropped because its extraction now holds the real ones.
+
+## Coordinate state leaked between sections
+The first assembled layout had a gain simulator of the wrong height. The translinear cell's procedure left Magic's units at microns, and the gain simulator read `box values` as internal units, so its divider rows were placed at a two-hundredth of their pitch. Each section now leaves the units at Magic's default.
+
+## Contacts lost to rounding
+With one shared painting procedure that rounded every coordinate to 1 nm, two tap contacts of the gain simulator came out 0.165 um wide, and Magic wrote no cut there ("no room for contacts"). The procedure now hands Magic the coordinates unrounded, as the sections were drawn, and the GDS is written without feedback.
+
+## Pad stubs short of the turned row
+The first two-row floorplan failed LVS: every port of the gain simulator was open. The metal3 stub from a pad to its track was painted from the pad's centre less half a width towards the track, which is right for a row whose pads face up but leaves the via2 without metal3 for the turned row above the channel. The stub now spans from the lower to the higher of the two ends, plus half a width at each.
+
+## One row of sections, 179,000 um2
+The first floorplan put all five sections in one row under one channel, so the three translinear cells and the gain simulator stood beside a mirror section 213 um tall, and the cell came to 676 x 265 um (179,000 um2, signoff lvs). The mirror rows were joined into four longer rows (487 x 112 um), the gain simulator and the translinear cells went above the channel, turned so that their pads face down, and the track order keeps every stub from below under every stub from above where the two meet in x. The cell is now 492 x 243 um (119,600 um2).
+
+## Extraction several times slower
+Every unit finger is its own transistor in Magic's extraction, so the processor went from about 150 instances with multipliers to 497 transistors and 202 resistor segments, and the whole string's run took 16 minutes of wall time on 7 jobs against 5 before (`signoff run`, spec group, 967 s). `layout/merge_parallel.tcl` now merges units with the same nets, model and geometry into one instance with m=N mult=N, which keeps the kit's mismatch scaling, and the configurations simulate that netlist through their `extracted` key. signoff checks that it matches the schematic and holds Magic's capacitance.
+
+## Device probes lost in the extraction
+The stability bench watched the processor's IENV step on three of its output transistors by their device currents. The extraction renumbers devices, so ngspice found none of them and the bench gave no value at any corner. The bench now watches the gates of the IQUI and IRET mirrors, which keep their schematic names.
+
+## Planted preamp fault reached the drawn processor
+The planted fault that put the preamp half's output source on its source node also changed `preamp_half` inside the processor's schematic, so the processor's extraction no longer matched it and every gain run gave no value instead of a missed span. The planted fault now puts the feedback input of the source driver's trim amplifier on VC, a copy slip in the preamp's own subcircuit that the processor does not hold. The gain bench reads a span of -0.12 dB with it (gain, tt, extracted processor).
