@@ -374,3 +374,73 @@ The changes of topology were reviewed before they were built, by readers who had
      - requirement
      - Recorded here (P15).
      - this table
+
+Review of the drawn processor
+-----------------------------
+
+The drawn processor was reviewed against the specification's matching words and the plan, from the script, both schematics, Magic's extraction and renders of the GDS, with no simulation. Every unit count in the extraction equals the schematic's, and the extra devices are dummies with every terminal on one net. L findings are on this review. The rows marked open are listed in the README under the layout and stand as the first things to change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 34 16
+
+   * - #
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Each loop well's end dummies are separate devices on their own diffusion, 0.27 um from the array, so both end fingers, which are always XN1 (XN2 in the other well), see a diffusion edge at 0.29 um.
+     - should be fixed
+     - Open. Both wells are mirror images, so the shift is the same in XN1 and XN2 and cancels in the loop (Vgs1 - Vgs3 = Vgs2 - Vgs4). Abutting the dummies on shared diffusion at the array pitch removes it.
+     - processor_iqui, iqui_accuracy
+   * - L2
+     - The IQUI mirror was common-centroid only across two clusters 160 um apart, with one dummy at the n-well's edge.
+     - should be fixed
+     - Fixed: the two clusters sit side by side as one mirror-symmetric array of 70 units, with two dummies at each end.
+     - processor_iqui, iqui_accuracy
+   * - L3
+     - In the gain_g array TL1's copy (igain1) sat 11 um off the centre and TL2's on it.
+     - note
+     - Fixed: igain1 is the centre unit, TL2's and TL3's copies flank it.
+     - processor_igain
+   * - L4
+     - XPGI, the bank unit that feeds the gain simulator IBIAS/10, sits in the gain section about 200 um from the bank's centroid, in another n-well.
+     - should be fixed
+     - Open. It sets IGAIN directly; moving a unit into the bank rows and routing gain_in needs a new pad on both sections.
+     - processor_igain
+   * - L5
+     - The two IRET mirrors are drawn in different rows and surroundings; the p side has the test copy, the n side nothing in its place.
+     - note
+     - Open. Their outputs feed the output stage at a ratio of one as a standing part of the common-mode actuator, which the common-mode rows hold.
+     - common_mode, processor_iret
+   * - L6
+     - A net tied off by signoff with 1e15 ohm.
+     - note
+     - It is the body of the metal strap RSA, which Magic extracts as a node of its own with 4 fF of wiring capacitance. RSA itself joins vs and the half's source.
+     - lvs
+   * - L7
+     - The p-well to deep n-well junction puts about 173 fF from each translinear cell's p and q to vdd, against 10 fF estimated.
+     - note
+     - It is equal on p and q and small against x (2.3 pF) and y (1.15 pF). The stability bench holds every loop on the extraction at tt, ss and ff.
+     - stability
+   * - L8
+     - Long parallel metal: ienv_x beside ienv_u (46 fF), iretn beside iretp, outputs beside their own mirror gates in the mirror rows (55 to 66 fF).
+     - should be fixed
+     - Open. The couplings are small against the pF gate and compensation loads; shorter tracks come with a tighter floorplan (L10).
+     - stability
+   * - L9
+     - The loop wells' worst tap distance is 11.5 um. The kit's rules allow 15 um, but 6 um within 250 um of the pad ring.
+     - note
+     - The block must be placed more than 250 um from the pads, or get taps inside the loop arrays.
+     - drc
+   * - L10
+     - The floorplan covers 24% of its 119,600 um2 with devices, and the channel alone is 22,000 um2. Port tracks run back to the left edge.
+     - should be fixed
+     - Open. Placing TL1 over the IENV and IQUI groups and each port's pad beside its group would bring the block to about 70,000 to 80,000 um2.
+     - area in the README
+   * - L11
+     - The top cell chose its track order by a constraint sort with a search over upper-row shifts, which reads as a general router.
+     - should be fixed
+     - Fixed: the track order is a fixed list for this cell's 27 nets, and the script stops if a stub from below would cross one from above.
+     - make layout
