@@ -378,7 +378,7 @@ The changes of topology were reviewed before they were built, by readers who had
 Review of the drawn processor
 -----------------------------
 
-The drawn processor was reviewed against the specification's matching words and the plan, from the script, both schematics, Magic's extraction and renders of the GDS, with no simulation. Every unit count in the extraction equals the schematic's, and the extra devices are dummies with every terminal on one net. L findings are on this review. The rows marked open are listed in the README under the layout and stand as the first things to change.
+The drawn processor was reviewed against the specification's matching words and the plan, from the script, both schematics, Magic's extraction and renders of the GDS, with no simulation. Every unit count in the extraction equals the schematic's, and the extra devices are dummies whose drain, gate and source share one net. L findings are on this review. The rows marked open are listed in the README under the layout and stand as the first things to change.
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +392,8 @@ The drawn processor was reviewed against the specification's matching words and 
    * - L1
      - Each loop well's end dummies are separate devices on their own diffusion, 0.27 um from the array, so both end fingers, which are always XN1 (XN2 in the other well), see a diffusion edge at 0.29 um.
      - should be fixed
-     - Open. Both wells are mirror images, so the shift is the same in XN1 and XN2 and cancels in the loop (Vgs1 - Vgs3 = Vgs2 - Vgs4). Abutting the dummies on shared diffusion at the array pitch removes it.
-     - processor_iqui, iqui_accuracy
+     - Fixed: each well is one generated device of 22 fingers, and the end dummies abut the array on shared diffusion at its pitch, with gate and outer strip on the A drain they share (d1 or d2) and bulk on the well. Every loop finger now extracts with the same diffusion areas.
+     - lvs, processor_iqui, iqui_accuracy
    * - L2
      - The IQUI mirror was common-centroid only across two clusters 160 um apart, with one dummy at the n-well's edge.
      - should be fixed
@@ -407,7 +407,7 @@ The drawn processor was reviewed against the specification's matching words and 
    * - L4
      - XPGI, the bank unit that feeds the gain simulator IBIAS/10, sits in the gain section about 200 um from the bank's centroid, in another n-well.
      - should be fixed
-     - Open. It sets IGAIN directly; moving a unit into the bank rows and routing gain_in needs a new pad on both sections.
+     - Fixed: XPGI is unit 5 of the bank, between the V and E units at the centre of bank row 1, in the bank's n-well and 37 um from its centroid. With the V/E pair split around it, all six bank kinds share one centroid. gain_in rises from XPGI to its pad on metal3 and crosses the channel on a track of its own, and bias_p no longer leaves the mirrors.
      - processor_igain
    * - L5
      - The two IRET mirrors are drawn in different rows and surroundings; the p side has the test copy, the n side nothing in its place.

@@ -4,7 +4,9 @@
 # Every unit finger is its own transistor in the extraction, which makes the
 # string's benches several times slower. Units with the same nets, model and
 # geometry are merged into one instance with m=N, and mult=N keeps the kit's
-# mismatch scaling of N separate devices. Capacitors and resistors pass as they are.
+# mismatch scaling of N separate devices. A dummy whose drain and source are one
+# net loses the net-wide source area that Magic gives it. Capacitors and
+# resistors pass as they are.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: merge_parallel.tcl EXTRACTED.spice MERGED.spice"
@@ -32,6 +34,16 @@ foreach line $lines {
         }
         lassign $words name drain gate source_net bulk
         set params [lrange $words 6 end]
+
+        # drop the net-wide source area of a dummy
+        # Magic writes the diffusion of the whole net as the source area of a
+        # transistor whose drain and source are that net. On a dummy tied to a
+        # loop drain this would simulate the drain's junction twice.
+        if {$drain eq $source_net} {
+            set params [lmap param $params {
+                regsub {^(as|ps)=.*} $param {\1=0}
+            }]
+        }
 
         # put drain and source in a fixed order, with their areas
         if {[string compare $drain $source_net] > 0} {

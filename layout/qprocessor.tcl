@@ -54,8 +54,7 @@ proc draw_qprocessor_tl {} {
     snap internal
     drc off
 
-    set loop   {w 20 l 2 nf 20 m 1 guard 0 topc 0 botc 0}
-    set dummy  {w 20 l 2 nf 1 m 1 guard 0 topc 1 botc 0}
+    set loop   {w 20 l 2 nf 22 m 1 guard 0 topc 0 botc 0}
     set casc   {w 20 l 0.5 nf 1 m 1 guard 0 topc 1 botc 0}
     set follow {w 1 l 4 nf 1 m 1 guard 0 topc 1 botc 0}
 
@@ -98,21 +97,27 @@ proc draw_qprocessor_tl {} {
     }
 
     # Draw the loop wells, P above the divider and Q mirrored below it
-    # Fingers run A B B A from the left, A on fixed and B on u, so the
-    # strips repeat D_A S D_B S and both drains sit on even strips.
+    # Between one dummy finger at each end, fingers run A B B A from the
+    # left, A on fixed and B on u, so the strips repeat D_A S D_B S and both
+    # drains sit on even strips.
     foreach side {p q} s {1 -1} {
         set yc [expr {$y0 + $s * 12.75}]
         set near [expr {$yc - $s * 10}]
         set far [expr {$yc + $s * 10}]
         set flip [expr {$s > 0 ? "" : "v"}]
         tl_place x${side}loop $loop $xc $yc $flip
-        foreach k {l r} dx {-24.605 24.605} {
-            set cx [expr {$xc + $dx}]
-            tl_place x${side}dummy$k $dummy $cx [expr {$yc + $s * 0.155}] $flip
-            # Tie the dummy gate to its outer strip
-            set out [expr {$dx < 0 ? -1 : 1}]
-            paint_um m1 [expr {$cx + $out * 1.26}] [expr {$far - $s * 0.3}] \
-                [expr {$cx + $out * 0.7}] [expr {$far + $s * 0.39}]
+
+        # Tie each end dummy to the A drain it shares
+        # The row ends on a D_A strip, so the dummy's gate and outer strip go
+        # to that drain too. A gate on p would leave an lvt device at Vgs = 0
+        # leaking from the drain into p, and a dummy with drain, gate and
+        # source on one net is dropped by LVS.
+        foreach out {-1 1} {
+            set gx [expr {$xc + $out * 10.5 * $pitch}]
+            paint_um poly [expr {$gx - 1}] $far [expr {$gx + 1}] [expr {$far + $s * 0.45}]
+            paint_um pc [expr {$gx - 0.085}] [expr {$far + $s * 0.215}] [expr {$gx + 0.085}] [expr {$far + $s * 0.385}]
+            tl_via mcon $gx [expr {$far + $s * 0.3}]
+            paint_um m1 [expr {$gx - 1.26}] [expr {$far - $s * 0.3}] [expr {$gx + 1.26}] [expr {$far + $s * 0.5}]
         }
 
         # Run the gate bars, A on the far side and B on the near side
@@ -151,9 +156,6 @@ proc draw_qprocessor_tl {} {
                 2 {tl_via via1 $sx $yb}
                 default {tl_via via1 $sx $yp}
             }
-        }
-        foreach dx {-25.75 -23.46 23.46 25.75} {
-            tl_via via1 [expr {$xc + $dx}] $yp
         }
         set ${side}_bus [list $ya $yb]
     }
@@ -432,17 +434,23 @@ proc draw_qprocessor_mirrors {} {
         K {n1 ienv vcase ienv_d}    L {n1 ienv_p vcase ienv_c}
         k {n1 ibias vcase ibias_d}  l {n1 bias_p vcase bias_c}  n {n1 vss vss vss}
         1 {nsu vdd ibias vcase}     2 {nf fixed fixed vss}      3 {nv vcas vcas vss}
-        4 {nve vcase vcase vss}
+        4 {nve vcase vcase vss}     5 {p8 gain_in bias_p vdd}
     }
 
     # set the common-centroid orders, bottom row first
     # Bank rows are palindromes apart from the V/E pair, whose sides alternate
     # by row: 5 units each cannot sit on a common centroid in an even array.
+    # XPGI (5) splits the V/E pair of bank row 1. Bank rows 1 and 3 sit nearest
+    # the bank's centroid, and only row 1 is drawn beside a group short enough
+    # to take one more unit without widening the section.
     set iqui [string repeat APCQATC 5]
     set bank {}
     foreach r {0 1 2 3 4} {
         set pairs [string range [string repeat YZBFZY 2] $r [expr {$r + 5}]]
         set middle [expr {$r % 2 ? "EV" : "VE"}]
+        if {$r == 1} {
+            set middle [string index $middle 0]5[string index $middle 1]
+        }
         lappend bank b$pairs$middle[string reverse $pairs]b
     }
     set rows [list \
@@ -480,9 +488,9 @@ proc draw_qprocessor_mirrors {} {
     puts [format "draw_qprocessor_mirrors: %d rows, top at %.2f um" [expr {[llength $rows] / 2}] $y]
 
     # spread the pads along the top edge, clear of the columns
-    set pads {vss ibias ienv limit ienv_x ienv_u iqui_p fixed vcas bias_p vdd
+    set pads {vss ibias ienv limit ienv_x ienv_u iqui_p fixed vcas gain_in vdd
               ibias2 iqui2 iretp_n ibias3 iqui3 iretn_n iqui iqui_t iretp iretn iret_t vss vdd}
-    set ports [lsort -unique $pads]
+    set ports [lsearch -all -inline -not [lsort -unique $pads] gain_in]
     set ypad [expr {$y + 0.7 + [llength $ports] + 0.5}]
     set widths 0
     foreach net $pads {
@@ -499,7 +507,8 @@ proc draw_qprocessor_mirrors {} {
     # join the row tracks to one column per net right of the rows
     set nets {}
     foreach track $tracks {
-        if {[lindex $track 0] ni $nets} {lappend nets [lindex $track 0]}
+        set net [lindex $track 0]
+        if {$net ni $nets && $net ne "gain_in"} {lappend nets $net}
     }
     set xs [expr {$xmax + 1.5}]
     foreach net $nets {
@@ -508,14 +517,31 @@ proc draw_qprocessor_mirrors {} {
     }
     foreach track $tracks {
         lassign $track net ytr xleft
+        if {$net eq "gain_in"} {
+            set gain_in [list $ytr $xleft]
+            continue
+        }
         lappend ycol($net) $ytr
         paint_um metal2 [expr {$xleft - 0.2}] [expr {$ytr - 0.2}] [expr {$xcol($net) + 0.2}] [expr {$ytr + 0.2}]
         bm_via $xcol($net) $ytr
     }
 
+    # take gain_in from XPGI to its pad, over the rows above on metal3
+    # It is the gain simulator's 9 nA input, so it keeps off the columns and
+    # the port tracks, which would add about 500 um of metal2 to it.
+    lassign $gain_in ytr xdrain
+    set xp $padx(gain_in)
+    set ytop [expr {$ypad + 0.5}]
+    paint_um metal2 [expr {min($xp, $xdrain) - 0.2}] [expr {$ytr - 0.2}] [expr {max($xp, $xdrain) + 0.2}] [expr {$ytr + 0.2}]
+    paint_um metal3 [expr {$xp - 0.3}] [expr {$ytr - 0.3}] [expr {$xp + 0.3}] [expr {$ytop + 0.3}]
+    foreach yv [list $ytr $ytop] {
+        paint_um via2 [expr {$xp - 0.2}] [expr {$yv - 0.2}] [expr {$xp + 0.2}] [expr {$yv + 0.2}]
+    }
+    paint_um metal2 [expr {$xp - 0.5}] $ypad [expr {$xp + 0.5}] [expr {$ypad + 1.0}]
+    set labels [list [list gain_in [expr {$xp - 0.5}] $ypad [expr {$xp + 0.5}] [expr {$ypad + 1.0}]]]
+
     # route the ports over the rows and up to their pads
     set ytr [expr {$y + 0.7}]
-    set labels {}
     foreach net $ports {
         lappend ycol($net) $ytr
         set xleft [tcl::mathfunc::min {*}$padx($net)]
@@ -655,7 +681,8 @@ proc draw_qprocessor_gain {} {
     set y_chan [expr {$yb + 26.6}]
 
     # assign track heights per channel
-    set names {vmid vdd vss sa vs pbias hold_p vrep ibias bias_p gain_in gain_out gain_g}
+    # ibias runs between gain_in and gain_out, which would otherwise be neighbours
+    set names {vmid vdd vss sa vs pbias hold_p vrep gain_in ibias gain_out gain_g}
     set ypg [expr {$y_chan + 0.7 * ([llength $names] - 1) + 1.85}]
     set y_top [expr {$ypg + 16.0}]
     set i 0
@@ -787,13 +814,6 @@ proc draw_qprocessor_gain {} {
 
     # place the pfets from the left edge of their well
     set taps {}
-    gs_mos xpgi pfet_01v8 10 8 [expr {$xw + 6.8}] $yb
-    lappend drops [list main vdd [expr {$xw + 2.655}] [expr {$yb + 10}]]
-    lappend drops [list main gain_in [expr {$xw + 10.945}] [expr {$yb + 10}]]
-    lappend taps [expr {$xw + 2.655}]
-    paint_um metal1 [expr {$xw + 2.82}] [expr {$yb - 0.435}] [expr {$xw + 11.9}] [expr {$yb - 0.205}]
-    lappend drops [list main bias_p [expr {$xw + 11.75}] [expr {$yb - 0.435}] 0.3]
-
     gs_mos xppb pfet_01v8 2 1 [expr {$xw + 13.8}] $yb
     lappend drops [list main vdd [expr {$xw + 13.155}] [expr {$yb + 2}]]
     lappend drops [list main pbias [expr {$xw + 14.445}] [expr {$yb + 2}]]
@@ -894,7 +914,7 @@ proc draw_qprocessor_gain {} {
     set rx1 [expr {$x_arr + 1.35}]
     set rx2 [expr {$x_arr + 2.7 * 2 + 1.35}]
     set rx3 [expr {$x_arr + 2.7 * 3 + 1.35}]
-    set pads [list vss 1.4 2.0 main 1.4 ibias 6.0 1.0 main $rx1 bias_p 10.1 1.0 main $rx2 \
+    set pads [list vss 1.4 2.0 main 1.4 ibias 6.0 1.0 main $rx1 gain_in 10.1 1.0 main $rx2 \
                   vs 14.2 1.0 main $rx3 vdd [expr {23.5 + 5.145}] 2.0 pg 0 \
                   igain1 $pin(Y) 1.0 pg 0 igain2 $pin(X2) 1.0 pg 0 igain3 $pin(X3) 1.0 pg 0 \
                   igain_t [expr {23.5 + 88.0 + 5.145}] 1.0 pg 0 \
@@ -1044,9 +1064,11 @@ proc draw_qprocessor {} {
 
     # Give the mirrors' own ports the lowest tracks and the upper row's the
     # highest. The supplies go above the shared nets, because the translinear
-    # cells' supply pads meet the mirrors' pads in x.
-    set order {ienv iqui iqui_t iret_t iretn iretp bias_p ibias ienv_x fixed ienv_u ibias2 iqui2
-        iretp_n ibias3 iqui3 iretn_n iqui_p limit vss vcas vdd igain1 igain2 igain3 igain_t vs}
+    # cells' supply pads meet the mirrors' pads in x. gain_in sits in the middle
+    # of the tracks that begin right of its pads, four pitches from the nearest
+    # track that runs beside it.
+    set order {ienv iqui iqui_t iret_t iretn iretp ibias ienv_x fixed ienv_u ibias2 iqui2 iretp_n
+        gain_in ibias3 iqui3 iretn_n iqui_p limit vss vcas vdd igain1 igain2 igain3 igain_t vs}
     check_stubs $stubs $order
 
     # one metal4 track per net, lower tracks for nets that reach down

@@ -16,33 +16,50 @@ The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Qu
 
 ## Results
 
-Every figure below comes from the transistor netlists of the schematics (nothing is drawn yet), from one `signoff run signoff/iserend.toml` with the bench named. The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.1605 V, where the string gives A·B close to 10^4 at tt (func reads 1.00 Vpp from 60 nA). The margin is the worst figure's distance from its limit.
+The string's figures come from one `signoff run signoff/iserend.toml` with the bench named. In every bench that holds the processor, the processor is simulated from its drawn layout (Magic's extraction, capacitance only, with parallel unit fingers merged), and the other blocks from their schematics; the Netlist column says which. The processor rows come from the processor alone (qproc, qgain). The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.1605 V, where the string gives A·B close to 10^4 at tt (func reads 1.00 Vpp from 60 nA). The margin is the worst figure's distance from its limit.
 
-| Row | Limit | tt | Worst (corner) | Margin | Bench | Status |
-|---|---|---|---|---|---|---|
-| Output at 60 nA peak, maximum gain, 800 ohm | at least 0.8 Vpp | 1.00 Vpp | 0.918 Vpp (ss) | 15% | func | met |
-| Gain span | at least 40 dB | 48.5 dB | 48.3 dB (ss) | 8.3 dB | gain | met |
-| Smallest gain step | at least 0 dB | 4.21 dB | 4.18 dB (ff) | 4.2 dB | gain | met |
-| -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 8.43 kHz | 8.43 kHz (tt) | 5% | bw | met, stretch missed |
-| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 3.47% (800 ohm), 0.92% (6 kohm) | 3.53% (ss, 800 ohm) | -1.5 points | thd | missed, out of reach, pending |
-| THD at the worst 800 ohm point, 20 samples | at most 2% | 4.33% worst sample | | | thd | missed, pending |
-| Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.91 Vpp (ss) | 19% | swing | met |
-| Swing at 1.1 V (stretch) | at least 1.6 Vpp | 1.73 Vpp | 0.96 Vpp (ss) | | swing | stretch missed |
-| Quiescent supply current | at most 120 uA | 98.4 uA | | 18% | iq | met |
-| Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.39 | 1.52 (ss) | 24% | floor | met |
-| Driver floor at A = 10 and A = 1 | at most 2 | 1.93 | 2.52 (ss) | -26% | floor, sweep 1 | missed, pending |
-| IQUI at the test pin, 20 samples | at most 30% | 13.96% worst sample | | 16 points | iqui | met |
-| Step overshoot of the loops | at most 20% | 2.7% | 2.88% (ff) | 17 points | stability | met |
-| Start-up settling to the operating point | at most 10 ms | 0.61 ms | 0.64 ms (ff) | 94% | startup | met |
-| Output common mode against VDD/2 | at most 25 mV | 2.8 mV | 5.9 mV (ff) | 19 mV | common | met |
-| Output common mode, 20 samples | at most 25 mV | 7.2 mV worst sample | | 18 mV | common | met |
-| Zero-input load current | at most 2 uA | 0.81 uA | 1.55 uA (ff) | 0.45 uA | common | met |
-| Processor IQUI against its law | at most 10% | 9.1% | 11.1% (ss) | -1.1 points | qproc | missed, pending |
-| Processor IRET against its law | at most 10% | 10.3% | 15.4% (ff) | -5.4 points | qproc | missed, pending |
-| Processor IGAIN against the halves' gain | at most 10% | 13.2% | 19.5% (ff) | -9.5 points | qproc | missed, pending |
-| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | seq (Icarus) | met |
+| Row | Limit | tt | Worst (corner) | Margin | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Output at 60 nA peak, maximum gain, 800 ohm | at least 0.8 Vpp | 1.00 Vpp | 0.918 Vpp (ss) | 15% | func | string, processor extracted | met |
+| Gain span | at least 40 dB | 48.5 dB | 48.3 dB (ss) | 8.3 dB | gain | string, processor extracted | met |
+| Smallest gain step | at least 0 dB | 4.21 dB | 4.17 dB (ff) | 4.2 dB | gain | string, processor extracted | met |
+| -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 8.13 kHz | 8.13 kHz (tt) | 1.6% | bw | string, processor extracted | met, stretch missed |
+| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 3.48% (800 ohm), 0.92% (6 kohm) | 3.54% (ss, 800 ohm) | -1.5 points | thd | string, processor extracted | missed, out of reach, pending |
+| THD at the worst 800 ohm point, 20 samples | at most 2% | 4.28% worst sample | | | thd | string, processor extracted | missed, pending |
+| Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.91 Vpp (ss) | 19% | swing | string, processor extracted | met |
+| Swing at 1.1 V (stretch) | at least 1.6 Vpp | | 0.96 Vpp (ss) | | swing | string, processor extracted | stretch missed |
+| Quiescent supply current | at most 120 uA | 98.4 uA | | 18% | iq | string, processor extracted | met |
+| Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.39 | 1.51 (ss) | 24% | floor | string, processor extracted | met |
+| Driver floor at A = 10 and A = 1 | at most 2 | 1.93 | 2.49 (ss) | -25% | floor, sweep 1 | string, processor extracted | missed, pending |
+| IQUI at the test pin, 20 samples | at most 30% | 17.4% worst sample | | 12.6 points | iqui | string, processor extracted | met |
+| Step overshoot of the loops | at most 20% | 2.7% | 2.84% (ff) | 17 points | stability | string, processor extracted | met |
+| Start-up settling to the operating point | at most 10 ms | 0.76 ms | 0.76 ms (tt) | 92% | startup | string, processor extracted | met |
+| Output common mode against VDD/2 | at most 25 mV | 2.8 mV | 5.95 mV (ff) | 19 mV | common | string, processor extracted | met |
+| Output common mode, 20 samples | at most 25 mV | 9.7 mV worst sample | | 15 mV | common | string, processor extracted | met |
+| Zero-input load current | at most 2 uA | 0.81 uA | 1.54 uA (ff) | 0.46 uA | common | string, processor extracted | met |
+| Processor IQUI against its law | at most 10% | 9.8% | 11.4% (ss) | -1.4 points | qproc | processor extracted | missed, pending |
+| Processor IRET against its law | at most 10% | 10.2% | 16.1% (ff) | -6.1 points | qproc | processor extracted | missed, pending |
+| Processor IGAIN against the halves' gain | at most 10% | 13.2% | 19.3% (ff) | -9.3 points | qgain | processor extracted, preamp schematic | missed, pending |
+| Processor IQUI near its 1.5 uA limit | 1.2 to 1.8 uA | 1.59 uA | | | qproc | processor extracted | met |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | seq (Icarus) | logic | met |
 
-The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own. Rows that are not met, and the parts of the specification that are not built yet (the Verilog-A model, the sequencer's flow, the processor layout, their faults and the datasheet), are listed in `signoff/pending` with their best figure and reason. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF on an input node that has 3.9 pF for the bandwidth. The design failures are in `doc/failures.md`, the reviews of the plan and of the repairs in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI).
+The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met, and the parts of the specification that are not built yet (the Verilog-A model, the sequencer's flow, the model fault and the datasheet), are listed in `signoff/pending` with their best figure and reason. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF on an input node that has 3.9 pF for the bandwidth. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, on the schematic before the processor was drawn).
+
+## Processor layout
+
+![The drawn quiescent current processor](doc/qprocessor.png)
+
+`layout/qprocessor.tcl` draws the processor in Magic from the kit's device generators (`make layout`, which CI runs before signoff). It is 492 x 243 um, 119,600 um2 (signoff lvs, `qprocessor.area_um2`). Zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic device by device (`signoff run signoff/qprocessor.toml`). The picture is made from the built GDS by `make plots` (`layout/plot.py`).
+
+The mirror section lies below a metal4 channel, and the gain simulator and the three translinear cells lie above it, turned so that their pads face the channel. Each section keeps to li, metal1 and metal2 outside its MIM capacitors. Every wide device is split into the unit fingers that the schematic carries (m=N mult=N). Each translinear cell has its two loop pairs in their own isolated p-wells, in A B B A order with dummies at the row ends, the wells drawn as mirror images, and its cascodes in 1 2 3 4 4 3 2 1 order. The IENV, IQUI and IRET copies and the bias bank are interdigitated with their diodes in common-centroid rows with dummies at the ends, the IBIAS diode sits in the middle of the current-limit array, and the gain simulator's input and output fingers alternate in I I O I I O O I I O I I order with its eleven gain_g units in one array.
+
+The benches simulate `build/extracted/qprocessor.merged.spice`: Magic's extraction through `signoff extract`, with units of the same nets and geometry merged by `layout/merge_parallel.tcl` into one instance with m=N mult=N, which keeps the kit's mismatch scaling. Unmerged, the string's run took three times as long.
+
+Figures that moved from the schematic (devices only, no wire estimates) to the extraction, each from the same bench and corner:
+
+MOVED_TABLE
+
+The layout review's open findings are listed in `signoff/pending` (layout_loop_dummies, layout_gain_feed, layout_parallel_wires, layout_area) and in the design review. The loop wells' taps are up to 11.5 um from a finger, inside the kit's 15 um, but the block must stay more than 250 um from the pad ring, where 6 um applies.
 
 ## Supply budget
 
@@ -63,11 +80,11 @@ Measured by the budget bench at tt (zero input, maximum gain, test mode off, mea
 On a fresh machine of the project's kind, from the repository's root:
 
 ```
-bash .ci/install && make        # install the Debian packages, build, run the main benches at tt and print their table
+bash .ci/install && make        # install the Debian packages, build, draw the processor, run the main benches at tt
 make test                       # the Tcl tests, then signoff run on every configuration
 ```
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Yosys, tclsh with tcltest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout with its Python module (for `make plots`), tclsh with tcltest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 While designing, run one bench at one corner, for example `signoff sim signoff/iserend.toml func --corner tt`.
 
@@ -105,6 +122,7 @@ The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n (asynchronous, activ
 | cells | one SPICE subcircuit a block, and the top level `iserend` |
 | benches | ngspice decks, one for each row, and the driver-floor measurement in Tcl |
 | rtl, tb | the sequencer, its Icarus testbenches and its ngspice co-simulation fragment |
-| signoff | the locked limits, the configuration and the pending list |
+| layout | the processor's Magic script, the parallel merge of its extraction and the picture script |
+| signoff | the locked limits, the string's and the drawn processor's configurations and the pending list |
 | tests | tcltest tests of the floor measurement, their inputs, and the planted faults |
 | doc | design review, design failures and the crossings record |
