@@ -25,22 +25,22 @@ The string's figures come from one `signoff run signoff/iserend.toml` with the b
 | Smallest gain step | at least 0 dB | 4.21 dB | 4.17 dB (ff) | 4.2 dB | gain | string, processor extracted | met |
 | -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 8.13 kHz | 8.13 kHz (tt) | 1.6% | bw | string, processor extracted | met, stretch missed |
 | THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 3.48% (800 ohm), 0.92% (6 kohm) | 3.54% (ss, 800 ohm) | -1.5 points | thd | string, processor extracted | missed, out of reach, pending |
-| THD at the worst 800 ohm point, 20 samples | at most 2% | 4.28% worst sample | | | thd | string, processor extracted | missed, pending |
+| THD at the worst 800 ohm point, 20 samples | at most 2% | 3.85% worst sample | | | thd | string, processor extracted | missed, pending |
 | Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.91 Vpp (ss) | 19% | swing | string, processor extracted | met |
 | Swing at 1.1 V (stretch) | at least 1.6 Vpp | | 0.96 Vpp (ss) | | swing | string, processor extracted | stretch missed |
 | Quiescent supply current | at most 120 uA | 98.4 uA | | 18% | iq | string, processor extracted | met |
 | Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.39 | 1.51 (ss) | 24% | floor | string, processor extracted | met |
 | Driver floor at A = 10 and A = 1 | at most 2 | 1.93 | 2.49 (ss) | -25% | floor, sweep 1 | string, processor extracted | missed, pending |
-| IQUI at the test pin, 20 samples | at most 30% | 17.4% worst sample | | 12.6 points | iqui | string, processor extracted | met |
-| Step overshoot of the loops | at most 20% | 2.7% | 2.84% (ff) | 17 points | stability | string, processor extracted | met |
+| IQUI at the test pin, 20 samples | at most 30% | 15.2% worst sample | | 14.8 points | iqui | string, processor extracted | met |
+| Step overshoot of the loops | at most 20% | 2.66% | 2.84% (ff) | 17 points | stability | string, processor extracted | met |
 | Start-up settling to the operating point | at most 10 ms | 0.76 ms | 0.76 ms (tt) | 92% | startup | string, processor extracted | met |
 | Output common mode against VDD/2 | at most 25 mV | 2.8 mV | 5.95 mV (ff) | 19 mV | common | string, processor extracted | met |
-| Output common mode, 20 samples | at most 25 mV | 9.7 mV worst sample | | 15 mV | common | string, processor extracted | met |
+| Output common mode, 20 samples | at most 25 mV | 6.6 mV worst sample | | 18 mV | common | string, processor extracted | met |
 | Zero-input load current | at most 2 uA | 0.81 uA | 1.54 uA (ff) | 0.46 uA | common | string, processor extracted | met |
 | Processor IQUI against its law | at most 10% | 9.8% | 11.4% (ss) | -1.4 points | qproc | processor extracted | missed, pending |
 | Processor IRET against its law | at most 10% | 10.2% | 16.1% (ff) | -6.1 points | qproc | processor extracted | missed, pending |
 | Processor IGAIN against the halves' gain | at most 10% | 13.2% | 19.3% (ff) | -9.3 points | qgain | processor extracted, preamp schematic | missed, pending |
-| Processor IQUI near its 1.5 uA limit | 1.2 to 1.8 uA | 1.59 uA | | | qproc | processor extracted | met |
+| Processor IQUI near its 1.5 uA limit | 1.2 to 1.8 uA | 1.59 uA | 1.56 uA (ss), 1.64 uA (ff) | 0.16 uA | qproc | processor extracted | met |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | seq (Icarus) | logic | met |
 
 The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met, and the parts of the specification that are not built yet (the Verilog-A model, the sequencer's flow, the model fault and the datasheet), are listed in `signoff/pending` with their best figure and reason. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF on an input node that has 3.9 pF for the bandwidth. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, on the schematic before the processor was drawn).
@@ -57,17 +57,28 @@ The benches simulate `build/extracted/qprocessor.merged.spice`: Magic's extracti
 
 Figures that moved from the schematic (devices only, no wire estimates) to the extraction, each from the same bench and corner:
 
-MOVED_TABLE
+| Figure | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| -3 dB bandwidth at maximum gain | bw | 8.19 to 8.13 kHz (-0.7%) | 8.72 to 8.67 kHz (-0.6%) | 8.29 to 8.18 kHz (-1.4%) |
+| Start-up settling | startup | 0.61 to 0.76 ms | 0.47 to 0.49 ms | 0.62 to 0.64 ms |
+| Worst loop overshoot | stability | 3.14 to 2.66% | 2.72 to 2.25% | 2.98 to 2.84% |
+| Processor IQUI against its law | qproc | 9.33 to 9.77% | 11.13 to 11.40% | 4.64 to 5.30% |
+| Processor IRET against its law | qproc | 10.21% both | 10.37% both | 16.01 to 16.12% |
+| Processor IGAIN against the halves' gain | qgain | 13.16 to 13.15% | 11.29 to 11.28% | 19.27 to 19.26% |
+| IQUI at the test pin, worst of 20 samples | iqui | 13.8 to 15.2% | | |
+| Output common mode, worst of 20 samples | common | 7.2 to 6.6 mV | | |
 
-The layout review's open findings are listed in `signoff/pending` (layout_loop_dummies, layout_gain_feed, layout_parallel_wires, layout_area) and in the design review. The loop wells' taps are up to 11.5 um from a finger, inside the kit's 15 um, but the block must stay more than 250 um from the pad ring, where 6 um applies.
+The schematic figures come from `signoff sim signoff/iserend.toml BENCH --schematic` on the same cells, the extracted ones from the full run above. The output (func) at the three corners and the common mode at tt agree to four digits. THD and the low-gain floor equal, to three digits, the worst values of a schematic run made earlier in this change with the wire estimates still in; swing and the driver floor were not run on the schematic. A mismatch sample of the extraction draws other values than the same sample of the schematic, because the processor's units are grouped into other instances, so only the worst of 20 compares. The extraction's diffusion areas (the p-wells' junction to the deep n-well alone is about 173 fF each) are the likely cause of the slower start-up at tt and, through leakage at 70 C, of the IQUI error's move at ff; neither was traced further.
+
+The layout review's open findings are listed in `signoff/pending` (layout_parallel_wires, layout_area) and in the design review. The loop wells' taps are up to 11.5 um from a finger, inside the kit's 15 um, but the block must stay more than 250 um from the pad ring, where 6 um applies.
 
 ## Supply budget
 
-Measured by the budget bench at tt (zero input, maximum gain, test mode off, mean over 5 to 6 ms of a transient, schematic), with each block on its own supply ammeter.
+Measured by the budget bench at tt (zero input, maximum gain, test mode off, mean over 5 to 6 ms of a transient, processor extracted, other blocks schematic), with each block on its own supply ammeter.
 
 | Block | Current |
 |---|---|
-| output_stage drivers, two pfet drivers | 85.8 uA |
+| output_stage drivers, two pfet drivers | 85.9 uA |
 | output_stage mirror inputs, inversion, common-mode loop, dividers | 6.0 uA |
 | qprocessor | 5.0 uA |
 | preamp, two halves and the source-node driver | 1.04 uA |
