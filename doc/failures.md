@@ -126,4 +126,4 @@ The stability bench watched the processor's IENV step on three of its output tra
 The planted fault that put the preamp half's output source on its source node also changed `preamp_half` inside the processor's schematic, so the processor's extraction no longer matched it and every gain run gave no value instead of a missed span. The planted fault now puts the feedback input of the source driver's trim amplifier on VC, a copy slip in the preamp's own subcircuit that the processor does not hold. The gain bench reads a span of -0.12 dB with it (gain, tt, extracted processor).
 
 ## Figures moved on extraction
-With the drawn processor in place the start-up settling at tt went from 0.61 to 0.76 ms and the processor's IQUI error at ff from 4.64 to 5.30% (startup and qproc, schematic against extraction), while the bandwidth fell by 0.6 to 1.4% at the three corners and kept 1.6% of margin at tt (8.13 kHz). The extraction carries the drawn diffusion areas, among them about 173 fF from each translinear cell's p-well to its deep n-well, which are the likely cause; neither move was traced further. Both rows hold, so nothing was changed. The bandwidth's thin margin was already there on the schematic after the preamp half was written as unit fingers (8.43 to 8.19 kHz at tt), because each finger then carries its own drain junction on the half's input.
+With the drawn processor in place the start-up settling at tt went from 0.61 to 0.76 ms and the processor's IQUI error at ff from 4.64 to 5.30% (startup and qproc, schematic against extraction), while the bandwidth fell by 0.6 to 1.4% at the three corners and kept 1.6% of margin at tt (8.13 kHz). The extraction carries the drawn diffusion areas, among them about 173 fF from each translinear cell's p-well to its deep n-well, which are the likely cause; neither move was traced further. Both rows hold, so nothing was changed. The bandwidth's thin margin was already there on the schematic after the preamp half was written as unit fingers (8.43 to 8.19 kHz at tt), likely because each finger then carries its own drain junction on the half's input.
