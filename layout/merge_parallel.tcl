@@ -25,6 +25,10 @@ set footer {}
 set merged 0
 set seen_device 0
 foreach line $lines {
+    if {[string match {+*} $line]} {
+        puts stderr "merge_parallel: $source has continuation lines, which this merge does not read"
+        exit 1
+    }
     set words [regexp -all -inline {\S+} $line]
     set model [lindex $words 5]
     if {[string match {[Xx]*} $line] && [string match {sky130_fd_pr__[np]fet_*} $model]} {
