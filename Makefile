@@ -27,7 +27,9 @@ layout: build/layout/qprocessor.gds build/extracted/qprocessor.merged.spice
 build/layout/qprocessor.gds: layout/qprocessor.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/qprocessor.tcl < /dev/null
+	cd build/layout && $(MAGIC) ../../layout/qprocessor.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	grep -E '^(draw_|layout:)' build/layout/magic.log
 	test -s $@
 
 # extraction with the unit fingers merged, which the benches simulate
