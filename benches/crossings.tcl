@@ -20,7 +20,7 @@ set crossings {
 
 # Parse the command line
 set jobs 2
-set benches {path qproc mux}
+set benches {path qproc qgain mux}
 set corners [dict keys $crossings]
 foreach {option value} $argv {
     switch -- $option {
@@ -92,7 +92,7 @@ foreach bench $benches {
 set record [file join doc crossings.md]
 set channel [open $record w]
 puts $channel "# Crossings\n"
-puts $channel "Written by benches/crossings.tcl (`make crossings`) from the schematic netlists. Each block bench ran once at each crossing of the supply, temperature and passives ranges that the three signed-off corners leave out.\n"
+puts $channel "Written by benches/crossings.tcl (`make crossings`), with the processor simulated from its extracted layout and the other blocks from their schematics. Each block bench ran once at each crossing of the supply, temperature and passives ranges that the three signed-off corners leave out.\n"
 puts $channel "| Crossing | Process | Supply | Temperature | Passives |"
 puts $channel "|---|---|---|---|---|"
 foreach corner $corners {

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by benches/crossings.tcl (`make crossings`) from the schematic netlists. Each block bench ran once at each crossing of the supply, temperature and passives ranges that the three signed-off corners leave out.
+Written by benches/crossings.tcl (`make crossings`), with the processor simulated from its extracted layout and the other blocks from their schematics. Each block bench ran once at each crossing of the supply, temperature and passives ranges that the three signed-off corners leave out.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -14,45 +14,52 @@ Written by benches/crossings.tcl (`make crossings`) from the schematic netlists.
 
 | Figure | slow_cold_low_supply | slow_cold_high_supply | fast_hot_low_supply | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|
-| vout_pp | 0.87043 | 0.91255 | 0.99299 | 0.87055 | 1.0399 |
+| vout_pp | 0.87079 | 0.91292 | 0.99285 | 0.8709 | 1.0398 |
 | cm_avg | 0.59891 | 0.79703 | 0.5962 | 0.59892 | 0.79423 |
-| supply | -0.00067514 | -0.00082242 | -0.000814 | -0.00067578 | -0.00098281 |
-| thd_pct | 2.3693 | 1.864 | 1.9668 | 2.3775 | 1.5453 |
+| supply | -0.00067531 | -0.00082266 | -0.00081319 | -0.00067596 | -0.00098192 |
+| thd_pct | 2.3708 | 1.8648 | 1.9675 | 2.3791 | 1.5457 |
 
 ## qproc
 
 | Figure | slow_cold_low_supply | slow_cold_high_supply | fast_hot_low_supply | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|
-| env | 5.6222e-08..3.9548e-07 | 5.6222e-08..3.9548e-07 | 5.7202e-08..3.9635e-07 | 5.6222e-08..3.9548e-07 | 5.7202e-08..3.9635e-07 |
-| bias | 8.6013e-08..8.6013e-08 | 8.6013e-08..8.6016e-08 | 8.698e-08..8.6984e-08 | 8.6013e-08..8.6013e-08 | 8.698e-08..8.698e-08 |
-| quiescent | 3.2496e-09..1.0537e-06 | 2.9411e-09..1.0096e-06 | 3.1598e-09..1.0542e-06 | 3.2482e-09..1.0532e-06 | 2.9119e-09..1.0088e-06 |
-| quiescent_low | 3.1889e-09..1.035e-06 | 2.8402e-09..9.7804e-07 | 3.0964e-09..1.0354e-06 | 3.1876e-09..1.0346e-06 | 2.8065e-09..9.7822e-07 |
-| quiescent_copy | 3.3093e-09..1.0694e-06 | 2.9838e-09..1.0208e-06 | 3.2168e-09..1.0702e-06 | 3.3091e-09..1.07e-06 | 2.9514e-09..1.019e-06 |
-| gain | 1.2151e-07..8.8357e-07 | 1.3697e-07..9.9411e-07 | 1.3585e-07..1.0081e-06 | 1.2178e-07..8.8422e-07 | 1.5065e-07..1.1164e-06 |
-| return_p | 3.6525e-08..1.7894e-06 | 3.6979e-08..1.9608e-06 | 3.9394e-08..1.8243e-06 | 3.6525e-08..1.7894e-06 | 4.0091e-08..2.0781e-06 |
-| return_n | 3.6525e-08..1.7894e-06 | 3.6979e-08..1.9607e-06 | 3.9394e-08..1.8243e-06 | 3.6525e-08..1.7894e-06 | 4.0091e-08..2.0792e-06 |
+| env | 5.6217e-08..3.9547e-07 | 5.6217e-08..3.9547e-07 | 5.72e-08..3.9635e-07 | 5.6217e-08..3.9547e-07 | 5.72e-08..3.9635e-07 |
+| bias | 8.6013e-08..8.6013e-08 | 8.6013e-08..8.6014e-08 | 8.698e-08..8.6981e-08 | 8.6013e-08..8.6013e-08 | 8.698e-08..8.6983e-08 |
+| quiescent | 3.1203e-09..1.0425e-06 | 2.832e-09..9.9717e-07 | 3.0604e-09..1.0456e-06 | 3.119e-09..1.0421e-06 | 2.8257e-09..9.9507e-07 |
+| quiescent_low | 3.0513e-09..1.0241e-06 | 2.7071e-09..9.6644e-07 | 2.986e-09..1.026e-06 | 3.0499e-09..1.0237e-06 | 2.6916e-09..9.6296e-07 |
+| quiescent_copy | 3.18e-09..1.058e-06 | 2.8753e-09..1.0082e-06 | 3.118e-09..1.0615e-06 | 3.1799e-09..1.0587e-06 | 2.8663e-09..1.0052e-06 |
+| gain | 1.2335e-07..9.1768e-07 | 1.3892e-07..1.0306e-06 | 1.373e-07..1.0403e-06 | 1.2363e-07..9.1838e-07 | 1.5221e-07..1.1508e-06 |
+| return_p | 3.6581e-08..1.791e-06 | 3.71e-08..1.9628e-06 | 3.9445e-08..1.8251e-06 | 3.6581e-08..1.791e-06 | 4.0163e-08..2.104e-06 |
+| return_n | 3.6581e-08..1.791e-06 | 3.71e-08..1.9628e-06 | 3.9445e-08..1.8251e-06 | 3.6581e-08..1.791e-06 | 4.0163e-08..2.1039e-06 |
+| iq_ua | 3.7472e-06..3.7472 | 4.1834e-06..4.1833 | 4.1964e-06..4.1964 | 3.8368e-06..3.8368 | 4.5347e-06..4.5347 |
+| limit | 1.5578e-6 | 1.6151e-6 | 1.5733e-6 | 1.5579e-6 | 1.6314e-6 |
+| limit_low | 1.5303e-6 | 1.5656e-6 | 1.5662e-6 | 1.5303e-6 | 1.5931e-6 |
+| before | 2.2038e-08..1.6268e-07 | 1.9971e-08..1.4859e-07 | 2.037e-08..1.5377e-07 | 2.2039e-08..1.6264e-07 | 1.8724e-08..1.4158e-07 |
+| after | 4.8696e-08..3.2126e-07 | 4.4231e-08..2.9589e-07 | 4.4514e-08..3.0668e-07 | 4.8704e-08..3.2124e-07 | 4.0958e-08..2.8377e-07 |
+| peak | 4.0291e-09..3.3478e-07 | 3.6431e-09..3.0176e-07 | 3.9083e-09..3.18e-07 | 4.029e-09..3.3582e-07 | 3.5915e-09..2.8811e-07 |
+| final | 4.0289e-9 | 3.6428e-9 | 3.9074e-9 | 4.0288e-9 | 3.5903e-9 |
+| t_low | 0.00066669 | 0.00067112 | 0.00068099 | 0.00066616 | 0.00068571 |
+| iqui_err_pct | 11.399 | 11.724 | 6.3958 | 11.37 | 5.3284 |
+| iqui_t_err_pct | 7.7441 | 6.2383 | 2.9335 | 7.6516 | 2.2832 |
+| iret_err_pct | 10.372 | 12.095 | 15.53 | 10.262 | 16.211 |
+| iqui_limit_na | 1557.8 | 1615.1 | 1573.3 | 1557.9 | 1631.4 |
+| iqui_limit_low_na | 1530.3 | 1565.6 | 1566.2 | 1530.3 | 1593.1 |
+| iqui_overshoot_pct | 8.5275 | 3.9838 | 7.4015 | 9.1944 | 3.0546 |
+| iqui_settle_us | 66.688 | 71.118 | 80.987 | 66.159 | 85.713 |
+
+## qgain
+
+| Figure | slow_cold_low_supply | slow_cold_high_supply | fast_hot_low_supply | slow_low_passives | fast_high_passives |
+|---|---|---|---|---|---|
+| bias | 8.6013e-8 | 8.6013e-8 | 8.698e-8 | 8.6013e-8 | 8.698e-8 |
+| gain | 1.223e-07..8.8355e-07 | 1.3795e-07..9.9411e-07 | 1.3613e-07..1.0053e-06 | 1.2238e-07..8.8425e-07 | 1.5128e-07..1.1133e-06 |
 | in_p | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 |
 | in_n | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 |
-| out_p | 4.5679e-07..5.1086e-07 | 4.9084e-07..5.4835e-07 | 5.1581e-07..5.5038e-07 | 4.5679e-07..5.1086e-07 | 5.4788e-07..5.8428e-07 |
-| out_n | 4.5679e-07..5.1086e-07 | 4.9084e-07..5.4835e-07 | 5.1581e-07..5.5038e-07 | 4.5679e-07..5.1086e-07 | 5.4788e-07..5.8428e-07 |
-| out_ref | 1.2301e-07..8.9906e-07 | 1.3212e-07..9.6545e-07 | 1.352e-07..1.0129e-06 | 1.2301e-07..8.9906e-07 | 1.436e-07..1.0752e-06 |
-| iq_ua | 3.6672e-06..3.6672 | 4.1008e-06..4.1008 | 4.1224e-06..4.1224 | 3.7615e-06..3.7615 | 4.4533e-06..4.4533 |
-| limit | 1.5665e-6 | 1.6252e-6 | 1.5726e-6 | 1.5628e-6 | 1.619e-6 |
-| limit_low | 1.5389e-6 | 1.5754e-6 | 1.5437e-6 | 1.5329e-6 | 1.577e-6 |
-| before | 2.2922e-08..1.6493e-07 | 2.0731e-08..1.5055e-07 | 2.1028e-08..1.5526e-07 | 2.2923e-08..1.649e-07 | 1.9306e-08..1.4291e-07 |
-| after | 5.0621e-08..3.2551e-07 | 4.5897e-08..2.997e-07 | 4.5943e-08..3.0961e-07 | 5.063e-08..3.2549e-07 | 4.2231e-08..2.8642e-07 |
-| peak | 4.1931e-09..3.3725e-07 | 3.7814e-09..3.0393e-07 | 4.0332e-09..3.1922e-07 | 4.1929e-09..3.3888e-07 | 3.7001e-09..2.8969e-07 |
-| final | 4.1931e-9 | 3.7814e-9 | 4.0331e-9 | 4.1929e-9 | 3.6999e-9 |
-| t_low | 0.00065163 | 0.00065588 | 0.0006637 | 0.00065115 | 0.00066875 |
-| iqui_err_pct | 11.127 | 10.677 | 6.4984 | 11.069 | 4.7904 |
-| iqui_t_err_pct | 7.9244 | 6.1609 | 3.0427 | 7.8319 | 2.1834 |
-| iret_err_pct | 10.367 | 12.202 | 14.929 | 10.257 | 15.506 |
-| igain_err_pct | 11.345 | 17.005 | 14.066 | 11.406 | 19.406 |
-| igain_sim_err_pct | 1.7235 | 4.4249 | 0.97039 | 1.6505 | 5.6435 |
-| iqui_limit_na | 1566.5 | 1625.2 | 1572.6 | 1562.8 | 1619 |
-| iqui_limit_low_na | 1538.9 | 1575.4 | 1543.7 | 1532.9 | 1577 |
-| iqui_overshoot_pct | 7.3148 | 2.835 | 6.2267 | 8.3374 | 2.2802 |
-| iqui_settle_us | 51.629 | 55.883 | 63.696 | 51.147 | 68.746 |
+| out_p | 4.5674e-07..5.1108e-07 | 4.908e-07..5.4858e-07 | 5.1312e-07..5.499e-07 | 4.5674e-07..5.1108e-07 | 5.4503e-07..5.8377e-07 |
+| out_n | 4.5674e-07..5.1108e-07 | 4.908e-07..5.4858e-07 | 5.1312e-07..5.499e-07 | 4.5674e-07..5.1108e-07 | 5.4503e-07..5.8377e-07 |
+| out_ref | 1.2304e-07..8.9923e-07 | 1.3215e-07..9.6563e-07 | 1.3485e-07..1.0102e-06 | 1.2304e-07..8.9923e-07 | 1.4323e-07..1.0723e-06 |
+| igain_err_pct | 11.283 | 16.942 | 13.841 | 11.354 | 19.171 |
+| igain_sim_err_pct | 1.7439 | 4.3852 | 0.9475 | 1.6663 | 5.6196 |
 
 ## mux
 
@@ -92,18 +99,18 @@ Written by benches/crossings.tcl (`make crossings`) from the schematic netlists.
 
 | Bench | Crossing | Row | Result |
 |---|---|---|---|
-| qproc | slow_cold_low_supply | processor_iqui | missed on the schematic: 11.12654 % (at most 10) at ss |
-| qproc | slow_cold_low_supply | processor_iret | missed on the schematic: 10.36659 % (at most 10) at ss |
-| qproc | slow_cold_low_supply | processor_igain | missed on the schematic: 11.3455 % (at most 10) at ss |
-| qproc | slow_cold_high_supply | processor_iqui | missed on the schematic: 10.67721 % (at most 10) at slow_cold_high_supply |
-| qproc | slow_cold_high_supply | processor_iret | missed on the schematic: 12.20175 % (at most 10) at slow_cold_high_supply |
-| qproc | slow_cold_high_supply | processor_igain | missed on the schematic: 17.00478 % (at most 10) at slow_cold_high_supply |
-| qproc | fast_hot_low_supply | processor_iqui | met on the schematic: 6.498426 % (at most 10) at fast_hot_low_supply |
-| qproc | fast_hot_low_supply | processor_iret | missed on the schematic: 14.92884 % (at most 10) at fast_hot_low_supply |
-| qproc | fast_hot_low_supply | processor_igain | missed on the schematic: 14.06581 % (at most 10) at fast_hot_low_supply |
-| qproc | slow_low_passives | processor_iqui | missed on the schematic: 11.06862 % (at most 10) at slow_low_passives |
-| qproc | slow_low_passives | processor_iret | missed on the schematic: 10.25692 % (at most 10) at slow_low_passives |
-| qproc | slow_low_passives | processor_igain | missed on the schematic: 11.40588 % (at most 10) at slow_low_passives |
-| qproc | fast_high_passives | processor_iqui | met on the schematic: 4.790367 % (at most 10) at fast_high_passives |
-| qproc | fast_high_passives | processor_iret | missed on the schematic: 15.50622 % (at most 10) at fast_high_passives |
-| qproc | fast_high_passives | processor_igain | missed on the schematic: 19.40647 % (at most 10) at fast_high_passives |
+| qproc | slow_cold_low_supply | processor_iqui | missed: 11.39878 % (at most 10) at ss |
+| qproc | slow_cold_low_supply | processor_iret | missed: 10.3719 % (at most 10) at ss |
+| qproc | slow_cold_high_supply | processor_iqui | missed: 11.72353 % (at most 10) at slow_cold_high_supply |
+| qproc | slow_cold_high_supply | processor_iret | missed: 12.09539 % (at most 10) at slow_cold_high_supply |
+| qproc | fast_hot_low_supply | processor_iqui | met: 6.395771 % (at most 10) at fast_hot_low_supply |
+| qproc | fast_hot_low_supply | processor_iret | missed: 15.52971 % (at most 10) at fast_hot_low_supply |
+| qproc | slow_low_passives | processor_iqui | missed: 11.3702 % (at most 10) at slow_low_passives |
+| qproc | slow_low_passives | processor_iret | missed: 10.26236 % (at most 10) at slow_low_passives |
+| qproc | fast_high_passives | processor_iqui | met: 5.328364 % (at most 10) at fast_high_passives |
+| qproc | fast_high_passives | processor_iret | missed: 16.21107 % (at most 10) at fast_high_passives |
+| qgain | slow_cold_low_supply | processor_igain | missed on the schematic: 11.28316 % (at most 10) at ss |
+| qgain | slow_cold_high_supply | processor_igain | missed on the schematic: 16.94222 % (at most 10) at slow_cold_high_supply |
+| qgain | fast_hot_low_supply | processor_igain | missed on the schematic: 13.84109 % (at most 10) at fast_hot_low_supply |
+| qgain | slow_low_passives | processor_igain | missed on the schematic: 11.35409 % (at most 10) at slow_low_passives |
+| qgain | fast_high_passives | processor_igain | missed on the schematic: 19.17119 % (at most 10) at fast_high_passives |
