@@ -53,7 +53,7 @@ The specification's rows are in the lock; the common-mode, load-offset, low-gain
 
 The mirror section lies below a metal4 channel, and the gain simulator and the three translinear cells lie above it, turned so that their pads face the channel. Each section keeps to li, metal1 and metal2 outside its MIM capacitors. Every wide device is split into the unit fingers that the schematic carries (m=N mult=N). Each translinear cell has its two loop pairs in their own isolated p-wells, in A B B A order with dummies at the row ends, the wells drawn as mirror images, and its cascodes in 1 2 3 4 4 3 2 1 order. The IENV, IQUI and IRET copies and the bias bank are interdigitated with their diodes in common-centroid rows with dummies at the ends, the IBIAS diode sits in the middle of the current-limit array, and the gain simulator's input and output fingers alternate in I I O I I O O I I O I I order with its eleven gain_g units in one array.
 
-The benches simulate `build/extracted/qprocessor.merged.spice`: Magic's extraction through `signoff extract`, with units of the same nets and geometry merged by `layout/merge_parallel.tcl` into one instance with m=N mult=N, which keeps the kit's mismatch scaling. Unmerged, the string's run took three times as long.
+The benches simulate `build/extracted/qprocessor.merged.spice`: Magic's extraction through `signoff extract layout/extract.toml qprocessor`, with units of the same nets and geometry merged by `layout/merge_parallel.tcl` into one instance with m=N mult=N, which keeps the kit's mismatch scaling. Unmerged, the string's run took three times as long.
 
 Figures that moved from the schematic (devices only, no wire estimates) to the extraction, each from the same bench and corner:
 
