@@ -27,5 +27,10 @@ let edge = reference - 3
 meas ac f3db when receiver_db=edge fall=1
 let f3db_khz = f3db/1000
 print f3db_khz
+
+* write the response for the datasheet curve
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt receiver_db
 .endc
 .end
