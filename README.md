@@ -41,9 +41,13 @@ The string's figures come from one `signoff run signoff/iserend.toml` with the b
 | Processor IRET against its law | at most 10% | 10.2% | 16.1% (ff) | -6.1 points | qproc | processor extracted | missed, pending |
 | Processor IGAIN against the halves' gain | at most 10% | 13.2% | 19.3% (ff) | -9.3 points | qgain | processor extracted, preamp schematic | missed, pending |
 | Processor IQUI near its 1.5 uA limit | 1.2 to 1.8 uA | 1.59 uA | 1.56 uA (ss), 1.64 uA (ff) | 0.16 uA | qproc | processor extracted | met |
+| Model against the transistors, 1 kHz gain over 12 VC settings | at most 1 dB | 0.48 dB | 0.59 dB (ss) | 0.41 dB | model | model, against the string with the processor extracted | met |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | seq (Icarus) | logic | met |
+| Sequencer routing DRC and antenna violations | 0 | 0 | | | flow | routed sequencer, sky130hd | met |
+| Sequencer setup slack, slow and fast, 5% derate | at least 0 | | 1589 ns (slow) | 1589 ns | flow | routed sequencer, OpenRCX parasitics | met |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 | | 0.459 ns (fast) | 0.459 ns | flow | routed sequencer, OpenRCX parasitics | met |
 
-The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met, and the parts of the specification that are not built yet (the Verilog-A model, the sequencer's flow, the model fault and the datasheet), are listed in `signoff/pending` with their best figure and reason. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF on an input node that has 3.9 pF for the bandwidth. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, with the processor extracted).
+The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met are listed in `signoff/pending` with their best figure and reason, beside two open findings of the layout review. The datasheet for a platform that takes iserend as a hard macro is `doc/datasheet.md`. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF on an input node that has 3.9 pF for the bandwidth. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, with the processor extracted).
 
 ## Processor layout
 
@@ -86,6 +90,36 @@ Measured by the budget bench at tt (zero input, maximum gain, test mode off, mea
 | test_mux | 0.14 uA |
 | total | 98.4 uA |
 
+## Behavioural model
+
+`model/iserend.va` is a continuous-time Verilog-A model of the string, compiled by OpenVAF into `build/iserend.osdi` when you run `make`. It has the string's analog ports (the test mode is not modelled) and is written as the string's laws:
+
+| Part | Law in the model |
+|---|---|
+| processor | IQUI = IENV²/IGAIN with IGAIN = A·IBIAS/10, limited to 1.5 uA |
+| split | Ip = Iq·exp(x), In = Iq·exp(-x), Iq² = ksplit·IQUI², x = (V(iin) - VDD/2)/(n·UT), so Ip - In is the input current |
+| dominant pole | the input node's conductance 2·Iq/(n·UT) against cin |
+| gain law of each half | A = Aw·exp(κs·VC/UT) as the slope at the half's idle current, a power ε = ε0 - εv·VC of the half's current about it, and a knee of the output device |
+| output stage | drivers at B times each half's output, each falling off as 1 - exp(-headroom/vknee) against its rail, and a common-mode loop that adds a common current at both outputs |
+
+The model bench (`signoff sim signoff/iserend.toml model --corner tt`, `benches/model.tcl`) takes every parameter from block benches at the same corner, through signoff's header and netlist: the gain law of a preamp half loaded by the output stage (`benches/model_half.sp`), the splitter's split loaded by the preamp (`model_split.sp`), the output stage's gain and its drivers' knees (`model_output.sp`), and the string's bandwidth (`model_gain.sp`). It writes the parameters into its run folder (`model_params.spice`, which also holds a drop-in `iserend` subcircuit), runs the model and the transistor string through the same deck, and prints the worst 1 kHz gain difference over 12 VC settings from 0 to maximum. That is 0.48 dB at tt, 0.59 dB at ss and 0.38 dB at ff (model bench, processor extracted in the string). The model is always low, most at the ends of the range, because the string's gain law is not exactly exponential.
+
+`make thd-grid CORNER=tt` (or ss, ff) runs the model bench at that corner and then the full THD grid on the model: 8 gain settings from 0.5 to 100, 7 input peaks from 60 nA to 5 uA and both loads, with IENV from the envelope contract. It writes `doc/thd_grid_CORNER.md`, `doc/data/thd_grid_CORNER.csv` and `doc/thd_grid_CORNER.png`, misses included. The grids in `doc/` were made this way. At the THD bench's worst point (A = 83, 60 nA, 800 ohm) the model gives 2.62% at tt against 3.48% on transistors, so it understates the distortion of the preamp half.
+
+A planted fault (`tests/faults/preamp_negative_source.patch`) puts the negative preamp half's source on vss. The model takes its gain law from the positive half, so the model row reads 5.74 to 5.87 dB at the three corners and catches it (`signoff run`, faults).
+
+## Sequencer flow
+
+`make flow` (and the flow bench in signoff) takes the sequencer, with its product DWELL of 1024 clocks, through the stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/sequencer.sdc`, `flow/run_flow.tcl`) into `build/flow`. The script then times the routed block one corner at a time in OpenROAD, with a 5% derate early and late on the flow's OpenRCX extraction, and counts the detailed router's final DRC violations and the antenna violations of `check_antennas`. The clock is constrained at 2 us (500 kHz), five times faster than the production tester's 100 kHz.
+
+| Figure | slow (ss, -40 C, 1.28 V) | fast (ff, -40 C, 1.65 V) | Limit |
+|---|---|---|---|
+| Worst setup slack | 1589.1 ns | 1598.4 ns | at least 0 |
+| Worst hold slack | 3.101 ns | 0.459 ns | at least 0 |
+| Routing DRC and antenna violations | 0 | 0 | 0 |
+
+The block is 50 x 50 um with 85 cells (15 flip-flops) and routes in about 70 s on two cores. The kit has no Liberty below 1.28 V, so the cell's lowest supply of 1.2 V is not characterised. Its longest path takes about 11 ns at 1.28 V and -40 C, so even a path ten times slower at 1.2 V would meet the 2 us constraint with its 400 ns port budgets.
+
 ## Set-up
 
 On a fresh machine of the project's kind, from the repository's root:
@@ -95,7 +129,9 @@ bash .ci/install && make        # install the Debian packages, build, draw the p
 make test                       # the Tcl tests, then signoff run on every configuration
 ```
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout with its Python module (for `make plots`), tclsh with tcltest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+Other targets: `make curves` reruns the gain, bw and floor benches at the three corners into `doc/data`, `make plots` draws the datasheet's curves from that data and the processor from its GDS, `make thd-grid CORNER=tt` runs the model's THD grid, `make flow` the sequencer's flow, and `make crossings` the block benches at the crossings.
+
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, OpenVAF, Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module (for `make plots`), gnuplot (for `make plots`, installed by `.ci/install`), tclsh with tcltest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 While designing, run one bench at one corner, for example `signoff sim signoff/iserend.toml func --corner tt`.
 
@@ -131,9 +167,11 @@ The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n (asynchronous, activ
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and the top level `iserend` |
-| benches | ngspice decks, one for each row, and the driver-floor measurement in Tcl |
+| benches | ngspice decks, one for each row, the driver-floor measurement, the model bench and the THD grid in Tcl, and the curve and plot scripts |
+| model | the Verilog-A model of the string |
+| flow | the sequencer's OpenROAD flow configuration, constraints and script |
 | rtl, tb | the sequencer, its Icarus testbenches and its ngspice co-simulation fragment |
 | layout | the processor's Magic script, the parallel merge of its extraction and the picture script |
 | signoff | the locked limits, the string's and the drawn processor's configurations and the pending list |
 | tests | tcltest tests of the floor measurement, their inputs, and the planted faults |
-| doc | design review, design failures and the crossings record |
+| doc | datasheet, design review, design failures, the crossings record, the THD grids and the curves with their data |

@@ -127,3 +127,12 @@ The planted fault that put the preamp half's output source on its source node al
 
 ## Figures moved on extraction
 With the drawn processor in place the start-up settling at tt went from 0.61 to 0.76 ms and the processor's IQUI error at ff from 4.64 to 5.30% (startup and qproc, schematic against extraction), while the bandwidth fell by 0.6 to 1.4% at the three corners and kept 1.6% of margin at tt (8.13 kHz). The extraction carries the drawn diffusion areas, among them about 173 fF from each translinear cell's p-well to its deep n-well, which are the likely cause; neither move was traced further. Both rows hold, so nothing was changed. The bandwidth's thin margin was already there on the schematic after the preamp half was written as unit fingers (8.43 to 8.19 kHz at tt), likely because each finger then carries its own drain junction on the half's input.
+
+## Model half law from two EKV devices
+The first model wrote each preamp half as two devices in the EKV interpolation, an input diode and an output device whose source voltages differ by κs·VC. Fitted to the half's DC transfer from 1 nA to 10 uA at three VC settings (benches/model_half.sp data at ss, least squares outside the project), it missed the transistors by up to 3.7 dB. The half's current ratio droops as a power of its current already at a few nA (197 at 1 nA, 172 at 4 nA and 101 at 100 nA at maximum gain), which the interpolation cannot follow. The model now writes the half as a power of its current about its idle point, so its slope there is the gain law A = Aw·exp(κs·VC/UT), with the exponent read at eight times idle and the output device's knee at 25 times idle.
+
+## Model gain 0.9 dB low at maximum gain
+The first model bench fed the half its idle current from the nominal gain law (4 nA at maximum gain), and the model then read 0.92 dB under the string at maximum gain (model, tt). The string's halves idle at IENV²/IGAIN with their own gain, about 2.8 nA there, and the half's gain at idle moves with its current because the law is not linear. The half bench now measures the gain once, moves both halves to 400 nA/A with that gain, and measures again. The worst difference fell to 0.48 dB at tt, 0.59 dB at ss and 0.38 dB at ff (model, schematic blocks, processor extracted in the string).
+
+## Model bandwidth from the input node's formula
+The model's input capacitance was first set from 2·IQUI/(n·UT) and the string's -3 dB frequency. The model then gave 8.64 kHz against the string's 8.13 kHz (model, tt), because the receiver, the pads and the source's own 1 pF shape the response too. The bench now runs the model once, scales the capacitance by the ratio of the two bandwidths, and runs it again. The model then reads 8.15 kHz.
