@@ -67,6 +67,9 @@ proc simulate {name path mode} {
     }
     set data {}
     foreach line [split $text "\n"] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
+            lappend data measure [list $name $value]
+        }
         if {[regexp {^data (\S+) (.*)$} $line -> kind values]} {
             foreach value $values {
                 if {![string is double -strict $value]} {
@@ -76,9 +79,23 @@ proc simulate {name path mode} {
             lappend data $kind $values
         }
     }
-    puts [format "%s: %s gave %d data lines in %.1f s" $tool $name [expr {[llength $data]/2}] \
+    puts [format "%s: %s gave %d lines of data and measures in %.1f s" $tool $name [expr {[llength $data]/2}] \
         [expr {([clock milliseconds] - $start)/1000.0}]]
     return $data
+}
+
+# Take one measure that a deck printed as NAME = VALUE
+proc measure {data name} {
+    set found {}
+    foreach {kind values} $data {
+        if {$kind eq "measure" && [lindex $values 0] eq $name} {
+            lappend found [lindex $values 1]
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "expected one measure $name, found [llength $found]"
+    }
+    return [lindex $found 0]
 }
 
 # Collect the values of one kind of data line

@@ -65,41 +65,51 @@ set split [simulate split benches/model_split.sp transistors]
 set output [simulate output benches/model_output.sp transistors]
 set string [simulate string benches/model_gain.sp transistors]
 
-# Fit the gain law to the half's small-signal gain at its idle current
-set exponents {}
-set logs {}
-set controls {}
-foreach slope [rows $half slope 12] idle [rows $half idle 12] upper [rows $half upper 12] {
-    lassign $slope index setting gain
-    lassign $idle - control iquiet out_idle
-    lassign $upper - iupper out_upper
-    if {$gain <= 0 || $out_idle <= 0 || $out_upper <= 0} {
-        fail "half $index gave a gain or current that is not positive"
+# Fit one half's law: gain at idle, the power of its current, and the output device's knee
+# The knee is taken at maximum gain and 25 times idle, where the half runs near its full output.
+proc fit_half {half column} {
+    global ut
+    set exponents {}
+    set logs {}
+    set controls {}
+    foreach slope [rows $half slope 12] idle [rows $half idle 12] upper [rows $half upper 12] {
+        set index [lindex $slope 0]
+        set gain [lindex $slope [expr {2 + $column}]]
+        lassign $idle - control iquiet
+        set out_idle [lindex $idle [expr {3 + $column}]]
+        set ratio [lindex $upper 1]
+        set out_upper [lindex $upper [expr {2 + $column}]]
+        if {$gain <= 0 || $out_idle <= 0 || $out_upper <= 0} {
+            fail "half $column at setting $index gave a gain or current that is not positive"
+        }
+        lappend controls $control
+        lappend logs [expr {log($gain)}]
+        lappend exponents [expr {log($out_upper/$out_idle)/log($ratio)}]
     }
-    lappend controls $control
-    lappend logs [expr {log($gain)}]
-    lappend exponents [expr {log($out_upper/$out_idle)/log($iupper/$iquiet)}]
-}
-lassign [line_fit $controls $logs] log_aw slope_law
-set aw [expr {exp($log_aw)}]
-set kappa_s [expr {$slope_law*$ut}]
-lassign [line_fit $controls $exponents] epsilon_0 epsilon_slope
-set epsilon_v [expr {-$epsilon_slope}]
-if {$epsilon_v < 0} {
-    set epsilon_v 0.0
+    lassign [line_fit $controls $logs] log_aw slope_law
+    set aw [expr {exp($log_aw)}]
+    set kappa [expr {max($slope_law*$ut, 0.0)}]
+    lassign [line_fit $controls $exponents] epsilon_0 epsilon_slope
+    set epsilon_0 [expr {min($epsilon_0, 1.0)}]
+    set epsilon_v [expr {max(-$epsilon_slope, 0.0)}]
+
+    lassign [lindex [rows $half idle 12] end] - control_max iquiet_max
+    set top [lindex [rows $half top 12] end]
+    set ratio [lindex $top 1]
+    set out_top [lindex $top [expr {2 + $column}]]
+    set gain_max [expr {$aw*exp($kappa*$control_max/$ut)}]
+    set epsilon_max [expr {max($epsilon_0 - $epsilon_v*$control_max, 0.2)}]
+    set ideal [expr {$gain_max*$iquiet_max*pow($ratio, $epsilon_max)/$epsilon_max}]
+    if {$ideal > 1.01*$out_top} {
+        set iknee [expr {$ideal*$out_top/sqrt($ideal*$ideal - $out_top*$out_top)}]
+    } else {
+        set iknee 1e-3
+    }
+    return [list $aw $kappa $epsilon_0 $epsilon_v $iknee]
 }
 
-# Take the output device's knee from the half at maximum gain and 25 times idle
-lassign [lindex [rows $half idle 12] end] - control_max iquiet_max -
-lassign [lindex [rows $half top 12] end] - itop out_top
-set gain_max [expr {$aw*exp($kappa_s*$control_max/$ut)}]
-set epsilon_max [expr {$epsilon_0 - $epsilon_v*$control_max}]
-set ideal [expr {$gain_max*$iquiet_max*pow($itop/$iquiet_max, $epsilon_max)/$epsilon_max}]
-if {$ideal > 1.01*$out_top} {
-    set iknee [expr {$ideal*$out_top/sqrt($ideal*$ideal - $out_top*$out_top)}]
-} else {
-    set iknee 1e-3
-}
+lassign [fit_half $half 0] aw_p kappa_p epsilon_0_p epsilon_v_p iknee_p
+lassign [fit_half $half 1] aw_n kappa_n epsilon_0_n epsilon_v_n iknee_n
 
 # Split: the product of the halves at zero input, their difference and the input node
 set quiet [lindex [rows $split quiet 1] 0 0]
@@ -145,7 +155,7 @@ if {![regexp -line {^\.param vc27_max = (\S+)$} $parts -> vc27_max]} {
     fail "benches/parts.spice gives no vc27_max"
 }
 set vc_max [expr {$vc27_max*($temperature + 273.15)/300.15}]
-set gain_vc_max [expr {$aw*exp($kappa_s*$vc_max/$ut)}]
+set gain_vc_max [expr {$aw_p*exp($kappa_p*$vc_max/$ut)}]
 set iqui_raw [expr {$ienv*$ienv/(0.1*$gain_vc_max*$ibias)}]
 set iqui [expr {$iqui_raw/pow(1 + pow($iqui_raw/1.5e-6, 4), 0.25)}]
 set conductance [expr {2*sqrt($ksplit)*$iqui/($nsplit*$ut)}]
@@ -171,9 +181,10 @@ proc write_parameters {parameters} {
     close $channel
 }
 
-set parameters [list aw $aw kappa_s $kappa_s epsilon_0 $epsilon_0 epsilon_v $epsilon_v iknee $iknee \
-    ksplit $ksplit gsplit $gsplit nsplit $nsplit cin $cin gain_copy 0.1 ilimit 1.5e-6 \
-    bmirror $bmirror vknee_p $vknee_p vknee_n $vknee_n]
+set parameters [list aw_p $aw_p kappa_p $kappa_p epsilon_0_p $epsilon_0_p epsilon_v_p $epsilon_v_p iknee_p $iknee_p \
+    aw_n $aw_n kappa_n $kappa_n epsilon_0_n $epsilon_0_n epsilon_v_n $epsilon_v_n iknee_n $iknee_n \
+    ienv_ref 60e-9 ksplit $ksplit gsplit $gsplit nsplit $nsplit cin $cin gain_copy 0.1 ilimit 1.5e-6 \
+    bmirror $bmirror vknee_p $vknee_p vknee_n $vknee_n gcm 1e-3]
 write_parameters $parameters
 
 # Run the model, set its input capacitance to the string's bandwidth, and run it again
@@ -203,8 +214,15 @@ foreach transistor $transistor_gains modelled $model_gains {
 set model_f3db [lindex [rows $model pole 1] 0 0]
 puts [format "model: bandwidth %.2f kHz on transistors, %.2f kHz on the model" $f3db $model_f3db]
 
+# Run the model in the function bench's large-signal condition
+set function [simulate model_func benches/func.sp model]
+set vout_pp [measure $function vout_pp]
+puts [format "model: output %.3f Vpp from a 60 nA peak at maximum gain into 800 ohm" $vout_pp]
+
 foreach {name value} $parameters {
     puts [format "model: parameter %s %.4g" $name $value]
 }
 puts [format "gain_error_db = %.4f" $worst]
 puts [format "f3db_khz = %.4f" $model_f3db]
+puts [format "gain_max_db = %.3f" [lindex $model_gains end 2]]
+puts [format "vout_pp = %.4f" $vout_pp]

@@ -3,10 +3,6 @@ iserend model extraction: the output stage's gain and saturation
 
 .param iidle = 400n
 .param idiff = 0
-.param iheavy = 10u
-
-.param iidle = 400n
-.param idiff = 0
 .param heavy = 0
 .param forced = 0
 

@@ -7,12 +7,20 @@ module iserend_model(iin, ienv, ibias, vc, outp, outn, vdd, vss);
     inout iin, ienv, ibias, vc, outp, outn, vdd, vss;
     electrical iin, ienv, ibias, vc, outp, outn, vdd, vss;
 
-    // gain law of a preamp half
-    parameter real aw = 0.5 from (0:inf);
-    parameter real kappa_s = 0.9 from (0:inf);
-    parameter real epsilon_0 = 1 from (0:1];
-    parameter real epsilon_v = 0 from [0:inf);
-    parameter real iknee = 100e-6 from (0:inf);
+    // gain law of each preamp half, positive and negative
+    parameter real aw_p = 0.5 from (0:inf);
+    parameter real kappa_p = 0.9 from [0:inf);
+    parameter real epsilon_0_p = 1 from (0:1];
+    parameter real epsilon_v_p = 0 from [0:inf);
+    parameter real iknee_p = 100e-6 from (0:inf);
+    parameter real aw_n = 0.5 from (0:inf);
+    parameter real kappa_n = 0.9 from [0:inf);
+    parameter real epsilon_0_n = 1 from (0:1];
+    parameter real epsilon_v_n = 0 from [0:inf);
+    parameter real iknee_n = 100e-6 from (0:inf);
+
+    // envelope at which the gain law is taken
+    parameter real ienv_ref = 60e-9 from (0:inf);
 
     // phase splitter and the dominant pole at its input
     parameter real ksplit = 1 from (0:inf);
@@ -33,21 +41,40 @@ module iserend_model(iin, ienv, ibias, vc, outp, outn, vdd, vss);
     // current inputs are read across small resistors
     parameter real rsense = 1e3 from (0:inf);
 
-    real gain, envelope, bias, igain, iqui_raw, iqui, idle;
-    real x, ip, in, hp, hn, hq, epsilon, wp, wn, op, on, drive_p, drive_n, vcm;
+    // One half: slope A at the reference idle, a power of its current about it, then the knee
+    analog function real half;
+        input current, reference, gain, epsilon, knee;
+        real current, reference, gain, epsilon, knee, ideal;
+        begin
+            ideal = gain*reference*pow(current/reference, epsilon)/epsilon;
+            half = ideal/sqrt(1 + (ideal/knee)*(ideal/knee));
+        end
+    endfunction
+
+    // IQUI = IENV^2/IGAIN with IGAIN = A IBIAS/10, limited
+    analog function real quiescent;
+        input envelope, gain, bias, copy, limit;
+        real envelope, gain, bias, copy, limit, raw;
+        begin
+            raw = envelope*envelope/(copy*gain*bias);
+            quiescent = raw/pow(1 + pow(raw/limit, 4), 0.25);
+        end
+    endfunction
+
+    real gain_p, gain_n, envelope, bias, iqui, idle, reference;
+    real x, ip, in, op, on, drive_p, drive_n, vcm;
 
     analog begin
-        // gain law A = Aw exp(kappa_s VC/UT)
-        gain = aw*limexp(kappa_s*V(vc, vss)/$vt);
+        // gain law A = Aw exp(kappa_s VC/UT) of each half
+        gain_p = aw_p*limexp(kappa_p*V(vc, vss)/$vt);
+        gain_n = aw_n*limexp(kappa_n*V(vc, vss)/$vt);
 
-        // processor: IQUI = IENV^2/IGAIN, limited, with IGAIN = A IBIAS/10
+        // processor, its gain simulator a copy of the positive half
         I(ienv, vss) <+ V(ienv, vss)/rsense;
         I(ibias, vss) <+ V(ibias, vss)/rsense;
         envelope = max(V(ienv, vss)/rsense, 1e-12);
         bias = max(V(ibias, vss)/rsense, 1e-12);
-        igain = gain_copy*gain*bias;
-        iqui_raw = envelope*envelope/igain;
-        iqui = iqui_raw/pow(1 + pow(iqui_raw/ilimit, 4), 0.25);
+        iqui = quiescent(envelope, gain_p, bias, gain_copy, ilimit);
 
         // split: Ip In = ksplit IQUI^2, Ip - In is the input current
         idle = sqrt(ksplit)*iqui;
@@ -56,25 +83,21 @@ module iserend_model(iin, ienv, ibias, vc, outp, outn, vdd, vss);
         in = idle*limexp(-x);
         I(iin, vss) <+ ip - in + cin*ddt(V(iin, vss));
 
-        // each half, slope A at its idle current, then the output device's knee
-        hp = gsplit*ip;
-        hn = gsplit*in;
-        hq = gsplit*idle;
-        epsilon = max(epsilon_0 - epsilon_v*V(vc, vss), 0.2);
-        wp = gain*hq*pow(hp/hq, epsilon)/epsilon;
-        wn = gain*hq*pow(hn/hq, epsilon)/epsilon;
-        op = wp/sqrt(1 + (wp/iknee)*(wp/iknee));
-        on = wn/sqrt(1 + (wn/iknee)*(wn/iknee));
+        // halves, their law taken at the idle that the reference envelope gives
+        reference = gsplit*sqrt(ksplit)*quiescent(ienv_ref, gain_p, bias, gain_copy, ilimit);
+        op = half(gsplit*ip, reference, gain_p, max(epsilon_0_p - epsilon_v_p*V(vc, vss), 0.2), iknee_p);
+        on = half(gsplit*in, reference, gain_n, max(epsilon_0_n - epsilon_v_n*V(vc, vss), 0.2), iknee_n);
 
         // x100 mirrors into the bridge, each driver saturating against its rail
         drive_p = bmirror*op;
         drive_n = bmirror*on;
-        I(vdd, outp) <+ drive_p*(1 - limexp(-V(vdd, outp)/vknee_p));
-        I(outn, vss) <+ drive_p*(1 - limexp(-V(outn, vss)/vknee_n));
-        I(vdd, outn) <+ drive_n*(1 - limexp(-V(vdd, outn)/vknee_p));
-        I(outp, vss) <+ drive_n*(1 - limexp(-V(outp, vss)/vknee_n));
+        I(vdd, outp) <+ drive_p*(1 - limexp(-max(V(vdd, outp), 0)/vknee_p));
+        I(outn, vss) <+ drive_p*(1 - limexp(-max(V(outn, vss), 0)/vknee_n));
+        I(vdd, outn) <+ drive_n*(1 - limexp(-max(V(vdd, outn), 0)/vknee_p));
+        I(outp, vss) <+ drive_n*(1 - limexp(-max(V(outp, vss), 0)/vknee_n));
 
         // common-mode loop, a common current at both outputs
+        // Its conductance is the model's own, stiff enough to hold VDD/2.
         vcm = (V(outp, vss) + V(outn, vss))/2 - V(vdd, vss)/2;
         I(outp, vss) <+ gcm*vcm;
         I(outn, vss) <+ gcm*vcm;
