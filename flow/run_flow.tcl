@@ -122,7 +122,10 @@ set judge_body {
 }
 set libdir [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set judge [file join $work judge]
-foreach {corner view} {slow sky130_fd_sc_hd__ss_n40C_1v28 fast sky130_fd_sc_hd__ff_n40C_1v65} {
+# The flow repairs at slow and fast (-40 C). The hot fast view is judged too,
+# because 70 C lies inside the cell's range and its flip-flops differ there.
+set views {slow sky130_fd_sc_hd__ss_n40C_1v28 fast sky130_fd_sc_hd__ff_n40C_1v65 fast_hot sky130_fd_sc_hd__ff_100C_1v65}
+foreach {corner view} $views {
     set script [file join $judge $corner.tcl]
     set out [open $script w]
     puts $out [list set liberty [file join $libdir $view.lib]]
@@ -162,8 +165,8 @@ lassign $found(slow,die) width height
 lassign $found(slow,cells) cells logic
 say "die $width x $height um, $cells instances, $logic without fill and taps"
 say "antenna violations: $antennas"
-set setup [expr {min($found(slow,setup), $found(fast,setup))}]
-set hold [expr {min($found(slow,hold), $found(fast,hold))}]
+set setup [expr {min($found(slow,setup), $found(fast,setup), $found(fast_hot,setup))}]
+set hold [expr {min($found(slow,hold), $found(fast,hold), $found(fast_hot,hold))}]
 say "run time [expr {([clock milliseconds] - $start) / 1000}] s"
 
 puts "violations = [expr {$routing_drc + $antennas}]"
