@@ -444,3 +444,83 @@ The drawn processor was reviewed against the specification's matching words and 
      - should be fixed
      - Fixed: the track order is a fixed list for this cell's 27 nets, and the script stops if a stub from below would cross one from above.
      - make layout
+
+Review of the model, the flow and the datasheet
+-----------------------------------------------
+
+The Verilog-A model, its command bench, the THD grid, the sequencer's flow and the datasheet were reviewed from the files and the logs of a full signoff run, with no simulation, against the specification's words on the model and the plan's laws. M findings are on this review. The fixes were checked with the model bench at the three corners, the flow bench and the planted fault in a copy at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 34 16
+
+   * - #
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The model was compared at zero input only. At the function condition it gave 1.23 Vpp at tt against the string's 1.00, because each half's law turned about its present idle, which rises with IENV, so its gain never fell with the envelope.
+     - wrong figure
+     - Fixed: the law turns about the idle that a reference envelope of 60 nA gives, so the gain falls as a power of the idle when IENV rises. The bench also runs the function deck on the model: 1.022, 0.929 and 1.135 Vpp against the string's 1.002, 0.918 and 1.130.
+     - model (vout_pp)
+   * - M2
+     - IGAIN's ratio, the 1.5 uA limit and the common-mode conductance are constants, and cin is fitted to the string's bandwidth, while the documents said that every parameter came from a block bench.
+     - wording
+     - Documents corrected. The ratio and the limit are the processor's design values, cin stands for the string's dominant pole and carries the processor's error at maximum gain, and the conductance is the model's own. gcm is now written on the card.
+     - README, datasheet
+   * - M3
+     - The half bench drove and read only the positive half, so a fault in the negative half could not reach the model, and the power law is fitted above idle only.
+     - wrong law
+     - Fixed for the halves: each half is driven and read on its own and has its own law. The fit below idle is open, so the datasheet sends the reader to the string for the small half and the floor.
+     - model, planted fault
+   * - M4
+     - The planted fault moved no figure of the model. It was caught only because the model took one half's law for both.
+     - should be fixed
+     - Fixed with M3: the model follows the broken half (gain at maximum 141.18 to 135.2 dB, output 0.51 Vpp at tt), and the function row catches the fault on the string.
+     - faults
+   * - M5
+     - A driver past its rail gave an exponential reverse current.
+     - minor
+     - Fixed: the knee term takes the headroom from zero upwards.
+     - thd-grid
+   * - M6
+     - One mirror gain serves source and sink, while the forced knee sweep shows 0.96 against 1.24 mA.
+     - note
+     - Not changed. With the outputs forced the common-mode loop is open and leaves the n gain at an end of its range. In closed loop the loop sets the n gain to the p gain, which the bench's B reads.
+     - common_mode
+   * - M7
+     - The first gain measurement of each setting ran at the previous setting's idle.
+     - minor
+     - Fixed: the idle returns to its formula at each setting before the measurement.
+     - model
+   * - M8
+     - Unused parameters in the output bench.
+     - minor
+     - Removed.
+     -
+   * - M9
+     - The grid's text called every bold cell far above 0.8 Vpp clipping, though its points near 1 Vpp keep several knees of headroom.
+     - wording
+     - Text corrected: only the cells near the supply run out of headroom.
+     - thd-grid
+   * - M10
+     - A missed model row was not written into the grid's files.
+     - minor
+     - Fixed: the grid's header then says that the model misses its row, with the figure.
+     - thd-grid
+   * - M11, M12
+     - The datasheet called the 2 us constraint five times the tester's period, and the derate a property of the extraction.
+     - wording
+     - Corrected.
+     - datasheet
+   * - M13
+     - Hold was judged at ff and -40 C only, outside 0 to 70 C, and the kit has a view at 100 C.
+     - minor
+     - Fixed: the script also judges the hot fast view (hold 0.446 ns there, the worst of the three).
+     - flow
+   * - M14 to M16
+     - The datasheet's idle figure of 40 uA, the node named for the THD limit, one rounded gain and the model's "always low" claim.
+     - wording
+     - Corrected from the run's figures.
+     - datasheet, README

@@ -41,13 +41,13 @@ The string's figures come from one `signoff run signoff/iserend.toml` with the b
 | Processor IRET against its law | at most 10% | 10.2% | 16.1% (ff) | -6.1 points | qproc | processor extracted | missed, pending |
 | Processor IGAIN against the halves' gain | at most 10% | 13.2% | 19.3% (ff) | -9.3 points | qgain | processor extracted, preamp schematic | missed, pending |
 | Processor IQUI near its 1.5 uA limit | 1.2 to 1.8 uA | 1.59 uA | 1.56 uA (ss), 1.64 uA (ff) | 0.16 uA | qproc | processor extracted | met |
-| Model against the transistors, 1 kHz gain over 12 VC settings | at most 1 dB | 0.48 dB | 0.59 dB (ss) | 0.41 dB | model | model, against the string with the processor extracted | met |
+| Model against the transistors, 1 kHz gain over 12 VC settings | at most 1 dB | 0.48 dB | 0.54 dB (ss) | 0.46 dB | model | model, against the string with the processor extracted | met |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | seq (Icarus) | logic | met |
 | Sequencer routing DRC and antenna violations | 0 | 0 | | | flow | routed sequencer, sky130hd | met |
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 | | 1589 ns (slow) | 1589 ns | flow | routed sequencer, OpenRCX parasitics | met |
-| Sequencer hold slack, slow and fast, 5% derate | at least 0 | | 0.459 ns (fast) | 0.459 ns | flow | routed sequencer, OpenRCX parasitics | met |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 | | 0.446 ns (fast, hot) | 0.446 ns | flow | routed sequencer, OpenRCX parasitics | met |
 
-The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met are listed in `signoff/pending` with their best figure and reason, beside two open findings of the layout review. The datasheet for a platform that takes iserend as a hard macro is `doc/datasheet.md`. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF on an input node that has 3.9 pF for the bandwidth. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, with the processor extracted).
+The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met are listed in `signoff/pending` with their best figure and reason, beside two open findings of the layout review. The datasheet for a platform that takes iserend as a hard macro is `doc/datasheet.md`. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF of gate on the preamp half's 4 nA input node, whose impedance of about 8 Mohm would then put a pole near 2 kHz. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, with the processor extracted).
 
 ## Processor layout
 
@@ -96,29 +96,37 @@ Measured by the budget bench at tt (zero input, maximum gain, test mode off, mea
 
 | Part | Law in the model |
 |---|---|
-| processor | IQUI = IENV²/IGAIN with IGAIN = A·IBIAS/10, limited to 1.5 uA |
+| processor | IQUI = IENV²/IGAIN with IGAIN = A·IBIAS/10 from the positive half's gain, limited to 1.5 uA |
 | split | Ip = Iq·exp(x), In = Iq·exp(-x), Iq² = ksplit·IQUI², x = (V(iin) - VDD/2)/(n·UT), so Ip - In is the input current |
 | dominant pole | the input node's conductance 2·Iq/(n·UT) against cin |
-| gain law of each half | A = Aw·exp(κs·VC/UT) as the slope at the half's idle current, a power ε = ε0 - εv·VC of the half's current about it, and a knee of the output device |
+| gain law of each half | A = Aw·exp(κs·VC/UT), its own Aw and κs for each half, as the slope at the idle that IENV = 60 nA gives; a power ε = ε0 - εv·VC of the half's current about that idle, and a knee of the output device |
 | output stage | drivers at B times each half's output, each falling off as 1 - exp(-headroom/vknee) against its rail, and a common-mode loop that adds a common current at both outputs |
 
-The model bench (`signoff sim signoff/iserend.toml model --corner tt`, `benches/model.tcl`) takes every parameter from block benches at the same corner, through signoff's header and netlist: the gain law of a preamp half loaded by the output stage (`benches/model_half.sp`), the splitter's split loaded by the preamp (`model_split.sp`), the output stage's gain and its drivers' knees (`model_output.sp`), and the string's bandwidth (`model_gain.sp`). It writes the parameters into its run folder (`model_params.spice`, which also holds a drop-in `iserend` subcircuit), runs the model and the transistor string through the same deck, and prints the worst 1 kHz gain difference over 12 VC settings from 0 to maximum. That is 0.48 dB at tt, 0.59 dB at ss and 0.38 dB at ff (model bench, processor extracted in the string). The model is always low, most at the ends of the range, because the string's gain law is not exactly exponential.
+The model bench (`signoff sim signoff/iserend.toml model --corner tt`, `benches/model.tcl`) simulates block benches at the same corner through signoff's header and netlist: both preamp halves loaded by the output stage (`benches/model_half.sp`), the splitter loaded by the preamp (`model_split.sp`), the output stage's gain and its drivers' knees (`model_output.sp`), and the string's 1 kHz gain and bandwidth (`model_gain.sp`). Each half's law, the split, the mirror gain and the knees come from those benches. The input capacitance cin is set so that the model's bandwidth equals the string's, so it also carries the processor's error at maximum gain. IGAIN's ratio of 1/10 and the 1.5 uA limit are the processor's design values, not measured (the processor alone misses its own rows by up to 19%, see below), and the common-mode conductance is the model's own. The bench writes the parameters into its run folder (`model_params.spice`, which also holds a drop-in `iserend` subcircuit), runs the model and the transistor string through the same deck, and prints the worst 1 kHz gain difference over 12 VC settings from 0 to maximum.
 
-`make thd-grid CORNER=tt` (or ss, ff) runs the model bench at that corner and then the full THD grid on the model: 8 gain settings from 0.5 to 100, 7 input peaks from 60 nA to 5 uA and both loads, with IENV from the envelope contract. It writes `doc/thd_grid_CORNER.md`, `doc/data/thd_grid_CORNER.csv` and `doc/thd_grid_CORNER.png`, misses included. The grids in `doc/` were made this way. At the THD bench's worst point (A = 83, 60 nA, 800 ohm) the model gives 2.62% at tt against 3.48% on transistors, so it understates the distortion of the preamp half.
+| Model figure | tt | ss | ff | String |
+|---|---|---|---|---|
+| worst 1 kHz gain difference, 12 settings | 0.48 dB | 0.54 dB | 0.38 dB | |
+| gain at maximum | 141.18 dB | 140.59 dB | 141.98 dB | 141.64, 141.13, 142.11 dB (gain) |
+| bandwidth at maximum gain | 8.15 kHz | 8.68 kHz | 8.20 kHz | 8.13, 8.67, 8.18 kHz (bw) |
+| output at 60 nA peak, maximum gain, 800 ohm | 1.022 Vpp | 0.929 Vpp | 1.135 Vpp | 1.002, 0.918, 1.130 Vpp (func) |
 
-A planted fault (`tests/faults/preamp_negative_source.patch`) puts the negative preamp half's source on vss. The model takes its gain law from the positive half, so the model row reads 5.74 to 5.87 dB at the three corners and catches it (`signoff run`, faults).
+The model's gain is low at both ends of the range and within 0.02 dB in the middle, because the string's gain law is not exactly exponential. The figures come from the model bench with the processor extracted in the string.
+
+`make thd-grid CORNER=tt` (or ss, ff) runs the model bench at that corner and then the full THD grid on the model: 8 gain settings from 0.5 to 100, 7 input peaks from 60 nA to 5 uA and both loads, with IENV from the envelope contract. It writes `doc/thd_grid_CORNER.md`, `doc/data/thd_grid_CORNER.csv` and `doc/thd_grid_CORNER.png`, misses included. The grids in `doc/` were made this way. At the THD bench's worst point (A = 83, 60 nA, 800 ohm) the model gives 2.45% at 0.88 Vpp at tt, where the string gives 3.48% at 0.8 Vpp, so it understates the distortion of the preamp half.
+
+A planted fault (`tests/faults/preamp_negative_source.patch`) puts the negative preamp half's source on vss. The model bench reads it in the negative half's law, so the model's gain at maximum falls from 141.18 to 135.2 dB and its output at 60 nA to 0.51 Vpp (model, tt), and the function row catches it on the string (0.50 Vpp at tt).
 
 ## Sequencer flow
 
-`make flow` (and the flow bench in signoff) takes the sequencer, with its product DWELL of 1024 clocks, through the stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/sequencer.sdc`, `flow/run_flow.tcl`) into `build/flow`. The script then times the routed block one corner at a time in OpenROAD, with a 5% derate early and late on the flow's OpenRCX extraction, and counts the detailed router's final DRC violations and the antenna violations of `check_antennas`. The clock is constrained at 2 us (500 kHz), five times faster than the production tester's 100 kHz.
+`make flow` (and the flow bench in signoff) takes the sequencer, with its product DWELL of 1024 clocks, through the stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/sequencer.sdc`, `flow/run_flow.tcl`) into `build/flow`. The flow repairs at the slow and fast views. The script then times the routed block one view at a time in OpenROAD on the flow's OpenRCX extraction, with a timing derate of 5% early and late, and counts the detailed router's final DRC violations and the antenna violations of `check_antennas`. The clock is constrained at 2 us (500 kHz), five times faster than the production tester's 100 kHz.
 
-| Figure | slow (ss, -40 C, 1.28 V) | fast (ff, -40 C, 1.65 V) | Limit |
-|---|---|---|---|
-| Worst setup slack | 1589.1 ns | 1598.4 ns | at least 0 |
-| Worst hold slack | 3.101 ns | 0.459 ns | at least 0 |
-| Routing DRC and antenna violations | 0 | 0 | 0 |
+| Figure | slow (ss, -40 C, 1.28 V) | fast (ff, -40 C, 1.65 V) | fast, hot (ff, 100 C, 1.65 V) | Limit |
+|---|---|---|---|---|
+| Worst setup slack | 1589.1 ns | 1598.4 ns | 1598.5 ns | at least 0 |
+| Worst hold slack | 3.101 ns | 0.459 ns | 0.446 ns | at least 0 |
 
-The block is 50 x 50 um with 85 cells (15 flip-flops) and routes in about 70 s on two cores. The kit has no Liberty below 1.28 V, so the cell's lowest supply of 1.2 V is not characterised. Its longest path takes about 11 ns at 1.28 V and -40 C, so even a path ten times slower at 1.2 V would meet the 2 us constraint with its 400 ns port budgets.
+Routing DRC and antenna violations: 0. The block is 50 x 50 um with 85 cells (15 flip-flops) and routes in about 70 s on two cores. The kit has no Liberty below 1.28 V, so the cell's lowest supply of 1.2 V is not characterised. Its longest path takes about 11 ns at 1.28 V and -40 C, so even a path ten times slower at 1.2 V would meet the 2 us constraint with its 400 ns port budgets.
 
 ## Set-up
 

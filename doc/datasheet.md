@@ -1,6 +1,6 @@
 # iserend datasheet
 
-iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on SKY130 (sky130A). It takes the front end's signal current, 60 nA to 5 uA peak, and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell. The string works in current mode and in class AB. A translinear phase splitter divides the input into two halves whose product is IQUI², a current-mirror preamplifier sets the gain with a source-voltage difference, and a bridged class-AB mirror stage with a gain of 100 drives both receiver terminals. A translinear processor computes IQUI = IENV²/IGAIN from the envelope and the gain, so the output drivers idle at about 40 uA at every input level and gain. A test multiplexer and a sequencer bring copies of the processor's currents and the output common mode to one test pin.
+iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on SKY130 (sky130A). It takes the front end's signal current, 60 nA to 5 uA peak, and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell. The string works in current mode and in class AB. A translinear phase splitter divides the input into two halves whose product is IQUI², a current-mirror preamplifier sets the gain with a source-voltage difference, and a bridged class-AB mirror stage with a gain of 100 drives both receiver terminals. A translinear processor computes IQUI = IENV²/IGAIN from the envelope and the gain, so the output drivers idle at a floor that moves little with input level and gain (29 to 40 uA at maximum gain over the corners). A test multiplexer and a sequencer bring copies of the processor's currents and the output common mode to one test pin.
 
 ```
  IIN ──► phase_splitter ──Ip──► preamp (xA) ──A·Ip──► output_stage (x100) ──► OUTP ┐
@@ -12,7 +12,7 @@ iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on 
                                                sequencer ─────────┘ (TEST_EN, CLK, RST_N → DONE)
 ```
 
-Every figure below names the bench that made it and its netlist. "String" means the whole string at transistor level with the processor simulated from its drawn and extracted layout (capacitance only) and the other blocks from their schematics. "Model" means the Verilog-A model with its parameters from block benches at the same corner. Unless a row says otherwise, the figures come from one `signoff run signoff/iserend.toml` at the three corners below, and min and max are the least and greatest over them.
+Every figure below names the bench that made it and its netlist. "String" means the whole string at transistor level with the processor simulated from its drawn and extracted layout (capacitance only) and the other blocks from their schematics. "Model" means the Verilog-A model with its parameters from block benches at the same corner. Unless a row says otherwise, the figures come from one `signoff run signoff/iserend.toml` at the three corners below, and min and max are the least and greatest over them. signoff's own tables label these figures "schematic", because the string's configuration lists the processor as a cell with its extraction in place of its schematic. Each run's netlist holds the extraction.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ An IENV that grows slower than this lets the small half fall below its floor at 
 |---|---|---|---|---|---|---|---|
 | Differential output | 60 nA peak, 1 kHz, maximum gain, 800 ohm | 0.918 | 1.002 | 1.130 | Vpp | func | string |
 | Gain at VC = 0 | 1 kHz, zero input, output voltage over input current | 92.85 | 93.10 | 93.65 | dB re 1 V/A | gain | string |
-| Gain at maximum | as above, VC27 = 0.1605 V | 141.14 | 141.64 | 142.11 | dB re 1 V/A | gain | string |
+| Gain at maximum | as above, VC27 = 0.1605 V | 141.13 | 141.64 | 142.11 | dB re 1 V/A | gain | string |
 | Gain span | 12 VC settings, 0 to maximum | 48.28 | 48.54 | 48.54 | dB | gain | string |
 | Smallest gain step | between adjacent settings | 4.17 | 4.21 | 4.21 | dB | gain | string |
 | -3 dB bandwidth | maximum gain, receiver current, 800 ohm | 8.13 | 8.13 | 8.67 | kHz | bw | string |
@@ -97,7 +97,8 @@ An IENV that grows slower than this lets the small half fall below its floor at 
 | IRET against IQUI·IGAIN/IBIAS | processor alone | 10.2 | 10.2 | 16.1 | % error | qproc | processor extracted |
 | IGAIN against A·IBIAS/10 | beside the preamp | 11.3 | 13.2 | 19.3 | % error | qgain | processor extracted, preamp schematic |
 | IQUI limit | IENV 400 nA, VC = 0 | 1.56 | 1.59 | 1.64 | uA | qproc | processor extracted (`signoff/qprocessor.toml`) |
-| Model against the string | 1 kHz gain, 12 VC settings, worst | 0.38 | 0.48 | 0.59 | dB | model | model and string |
+| Model against the string | 1 kHz gain, 12 VC settings, worst | 0.38 | 0.48 | 0.54 | dB | model | model and string |
+| Model output | 60 nA peak, 1 kHz, maximum gain, 800 ohm | 0.929 | 1.022 | 1.135 | Vpp | model | model |
 
 The drivers' floors at 60 nA are 32.8, 36.8, 29.0 and 32.8 uA at tt (pfet and nfet driver of the positive half, then of the negative half), and their spread over the three corners is 28.5 to 40.4 uA (`make curves`). The worst THD sample and the worst test-pin sample are one sample of 20 each, with fixed seeds.
 
@@ -111,7 +112,7 @@ Frequency response at maximum gain (bw bench, string, `make curves`):
 
 ![Response at maximum gain](response.png)
 
-THD against input peak at both loads, on the model at tt (`make thd-grid`, model with its tt parameters). The model gives 2.62% at A = 83, 60 nA and 800 ohm, where the string gives 3.48%, so it understates the distortion of the preamp halves. The whole grid, with the ss and ff grids, is in `thd_grid_tt.md`, `thd_grid_ss.md` and `thd_grid_ff.md`.
+THD against input peak at both loads, on the model at tt (`make thd-grid`, model with its tt parameters). The model gives 2.45% at 0.88 Vpp at A = 83, 60 nA and 800 ohm, where the string gives 3.48% at 0.8 Vpp, so it understates the distortion of the preamp halves. The whole grid, with the ss and ff grids, is in `thd_grid_tt.md`, `thd_grid_ss.md` and `thd_grid_ff.md`.
 
 ![THD against input peak on the model](thd_grid_tt.png)
 
@@ -133,13 +134,14 @@ With test_en low the multiplexer's gates are off and the sequencer holds sel low
 
 At the tester's 100 kHz clock each slot lasts 10.24 ms and the sequence 41 ms. The unselected copies are parked on a node held near VDD/2, so each copy keeps its operating point while it is not read. To check the processor, step IENV inside the IQUI slot: the test pin then reads IQUI = IENV²/IGAIN, with IGAIN read in the same sequence. The iqui bench does this at two gains with IQUI from 5 to 500 nA and reads within 15.2% in every one of 20 mismatch samples, against 30% allowed.
 
-The sequencer (`rtl/sequencer.sv`) goes through the stock OpenROAD flow for sky130hd (`make flow`). It is constrained at 2 us, five times the tester's period, and is judged one corner at a time with a 5% derate on the flow's OpenRCX extraction:
+The sequencer (`rtl/sequencer.sv`) goes through the stock OpenROAD flow for sky130hd (`make flow`). It is constrained at 2 us, five times faster than the tester's 10 us clock, and is judged one Liberty view at a time on the flow's OpenRCX extraction, with a timing derate of 5% early and late:
 
-| Figure | slow (ss, -40 C, 1.28 V) | fast (ff, -40 C, 1.65 V) |
-|---|---|---|
-| Worst setup slack | 1589.1 ns | 1598.4 ns |
-| Worst hold slack | 3.101 ns | 0.459 ns |
-| Routing DRC and antenna violations | 0 | 0 |
+| Figure | slow (ss, -40 C, 1.28 V) | fast (ff, -40 C, 1.65 V) | fast, hot (ff, 100 C, 1.65 V) |
+|---|---|---|---|
+| Worst setup slack | 1589.1 ns | 1598.4 ns | 1598.5 ns |
+| Worst hold slack | 3.101 ns | 0.459 ns | 0.446 ns |
+
+The routed block has no routing DRC or antenna violation.
 
 The block is 50 x 50 um with 85 cells. The kit has no Liberty below 1.28 V, so the supply's low end of 1.2 V is not characterised. The longest path takes about 11 ns at 1.28 V, so a path ten times slower would still meet the 2 us constraint.
 
@@ -155,18 +157,20 @@ The processor is drawn in Magic from the kit's device generators and covers 492 
 
 | Parameter | tt | ss | ff | Meaning |
 |---|---|---|---|---|
-| aw | 0.544 | 0.526 | 0.583 | gain at VC = 0 |
-| kappa_s | 0.910 | 0.903 | 0.914 | source coefficient of the gain law |
-| epsilon_0, epsilon_v | 0.964, 0.695 /V | 0.964, 0.838 /V | 0.963, 0.632 /V | power of the half's current about its idle point |
-| iknee | 36 uA | 32 uA | none seen (1 mA) | knee of the preamp's output device |
+| aw_p, aw_n | 0.544 | 0.526 | 0.584 | gain of each half at VC = 0 |
+| kappa_p, kappa_n | 0.910 | 0.904 | 0.914 | source coefficient of the gain law |
+| epsilon_0, epsilon_v (each half) | 0.964, 0.690 /V | 0.964, 0.829 /V | 0.963, 0.632 /V | power of the half's current about its idle |
+| iknee_p, iknee_n | 35 uA | 30 uA | none seen (1 mA) | knee of the preamp's output device |
 | ksplit | 1.083 | 1.046 | 1.213 | halves' product against IQUI² |
-| cin | 3.09 pF | 3.42 pF | 2.45 pF | input node capacitance for the string's bandwidth |
+| cin | 3.07 pF | 3.40 pF | 2.45 pF | input node capacitance for the string's bandwidth |
 | bmirror | 98.1 | 98.0 | 98.4 | output mirror gain at idle |
 | vknee_p, vknee_n | 66, 76 mV | 65, 75 mV | 69, 78 mV | drivers' headroom knees at 1 mA |
 
+The two halves' laws agree to every digit shown, as they should with one shared source node. IGAIN's ratio of 1/10, the 1.5 uA limit, the reference envelope of 60 nA and the common-mode conductance of 1 mS are the design's values, not measured. The model's THD is lower than the string's (see the THD curve), and its power law is fitted only above the idle current, so take its small half and the drivers' floor from the string's figures.
+
 ## Rows not met
 
-These rows are not met on the present design. Each stays in `signoff/pending` with its reason, and the attempts made on it are recorded with the design.
+These rows are not met on the present design. Each binding row stays in `signoff/pending` with its reason, and the attempts made on it are recorded with the design. The two stretch rows are printed by every run and gate nothing.
 
 | Row | Limit | Best figure |
 |---|---|---|
@@ -179,4 +183,4 @@ These rows are not met on the present design. Each stays in `signoff/pending` wi
 | Bandwidth, stretch | at least 12 kHz | 8.13 kHz (tt) |
 | Swing at 1.1 V, stretch | at least 1.6 Vpp | 0.96 Vpp |
 
-THD into 800 ohm is out of reach with this gain law. The preamp's output device runs at A times its input's density and leaves weak inversion near 10 uA, and keeping it there would take about 10 pF of gate on an input node that has 3.9 pF for the bandwidth.
+THD into 800 ohm is out of reach with this gain law. The preamp's output device runs at A times its input's density and leaves weak inversion near 10 uA. Keeping it there would take about 10 pF of gate on the preamp half's 4 nA input node, whose impedance of about 8 Mohm would then put a pole near 2 kHz.

@@ -136,3 +136,9 @@ The first model bench fed the half its idle current from the nominal gain law (4
 
 ## Model bandwidth from the input node's formula
 The model's input capacitance was first set from 2·IQUI/(n·UT) and the string's -3 dB frequency. The model then gave 8.64 kHz against the string's 8.13 kHz (model, tt), because the receiver, the pads and the source's own 1 pF shape the response too. The bench now runs the model once, scales the capacitance by the ratio of the two bandwidths, and runs it again. The model then reads 8.15 kHz.
+
+## Model output high at the function condition
+With each half's law turned about its present idle, the model gave 1.23 Vpp at the function condition at tt, against the string's 1.00 Vpp (thd-grid at A = 100 and 60 nA, model; func, string). At 60 nA the envelope contract raises IENV to 120 nA and the idle to four times its zero-input value, where the real half's gain is about 20% lower, but the model kept its slope A at any idle. The law now turns about the idle that a reference envelope of 60 nA gives, and the model bench runs the function deck on the model too. The model reads 1.022, 0.929 and 1.135 Vpp at tt, ss and ff against the string's 1.002, 0.918 and 1.130 (model and func).
+
+## Model blind to one half
+The first half bench drove and read only the positive half, and the model gave both halves that law. A planted fault on the negative half then left the model's figures unchanged and was caught only by the difference from the string. Each half now has its own bench runs and its own law, and the same fault moves the model's gain at maximum from 141.18 to 135.2 dB (model, tt).
