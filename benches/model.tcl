@@ -145,7 +145,6 @@ set vknee_n [knee $heads $sinks]
 
 # Dominant pole: the input node's capacitance that gives the string's bandwidth
 set f3db [lindex [rows $string pole 1] 0 0]
-set vdd [need SIGNOFF_VDD]
 set ienv 60e-9
 set ibias 90e-9
 set channel [open [file join $root benches parts.spice]]

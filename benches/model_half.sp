@@ -11,6 +11,7 @@ iserend model extraction: gain law of each preamp half
 .param ac_n = 0
 
 * supply and inputs, both halves at the idle current of the gain
+* Ideal sources set the halves exactly, because a Norton's 100 Mohm would add several nA here.
 vdd vdd 0 {vdd}
 iip vdd ip dc {boost_p*idle} ac {ac_p}
 iin vdd in dc {boost_n*idle} ac {ac_n}

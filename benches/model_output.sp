@@ -6,7 +6,7 @@ iserend model extraction: the output stage's gain and saturation
 .param heavy = 0
 .param forced = 0
 
-* supply and inputs, the preamp outputs as sinks
+* supply and inputs, the preamp outputs as ideal sinks that set each half's current exactly
 vdd vdd 0 {vdd}
 iop op 0 dc {iidle + idiff + heavy}
 ion on 0 dc {iidle - idiff}

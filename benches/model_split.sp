@@ -4,6 +4,7 @@ iserend model extraction: the phase splitter's split
 .param iqui = 4n
 
 * supply and inputs
+* An ideal source sweeps the input, because a Norton's 100 Mohm would take part of a few nA.
 vdd vdd 0 {vdd}
 iiin vdd iin dc 0
 xbias ibias 0 norton level={ibias_nom}

@@ -12,7 +12,7 @@ iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on 
                                                sequencer ─────────┘ (TEST_EN, CLK, RST_N → DONE)
 ```
 
-Every figure below names the bench that made it and its netlist. "String" means the whole string at transistor level with the processor simulated from its drawn and extracted layout (capacitance only) and the other blocks from their schematics. "Model" means the Verilog-A model with its parameters from block benches at the same corner. Unless a row says otherwise, the figures come from one `signoff run signoff/iserend.toml` at the three corners below, and min and max are the least and greatest over them. signoff's own tables label these figures "schematic", because the string's configuration lists the processor as a cell with its extraction in place of its schematic. Each run's netlist holds the extraction.
+Every figure below names the bench that made it and its netlist. "String" means the whole string at transistor level with the processor simulated from its drawn and extracted layout (capacitance only) and the other blocks from their schematics. "Model" means the Verilog-A model with its parameters from block benches at the same corner. Unless a row says otherwise, the figures come from one `signoff run signoff/iserend.toml` at the three corners below, and min and max are the least and greatest over them. The tables of `signoff` label these figures "schematic", because the string's configuration lists the processor as a cell with its extraction in place of its schematic. Each run's netlist holds the extraction.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ IENV sets the class-AB split. The front end must hold it at
 
 IENV = 60 nA · (1 + A·Ipk / 400 nA)^(1/4)
 
-where Ipk is the input peak and A the gain setting, from its own copy of the gain law A = 100·exp(0.9·(VC27 - 0.1605 V)/UT). IENV is then 60 nA at zero input at every gain, and each half's minimum over a cycle stays near 400 nA/A, so each driver's floor B·A·m stays near 40 uA. Every bench of the string uses this contract.
+where Ipk is the input peak and A the gain setting, from its own copy of the gain law A = 100·exp(0.9·(VC27 - 0.1605 V)/UT). IENV is then 60 nA at zero input at every gain, and each half's minimum over a cycle stays near 400 nA/A, so each driver's floor B·A·m stays near 40 uA by design (29 to 40 uA measured at maximum gain). Every bench of the string uses this contract.
 
 | Input peak | IENV at A = 100 | IENV at A = 10 | IENV at A = 1 |
 |---|---|---|---|
