@@ -23,6 +23,7 @@ xsplit iin iqui ipx inx ibias vs vdd 0 phase_splitter
 vip ipx ip 0
 vin inx in 0
 xpre ip in vc vs op on ibias vdd 0 preamp
+* The preamp outputs sit at VDD/2 here, which sets nothing that the split measures.
 vop op held 0
 von on held 0
 vheld held 0 {vdd/2}
