@@ -6,6 +6,18 @@ proc fail {message} {
     exit 1
 }
 
+# Read one plain .param of the bench parts
+proc parts_parameter {name} {
+    global root
+    set channel [open [file join $root benches parts.spice]]
+    set parts [read $channel]
+    close $channel
+    if {![regexp -line "^\\.param $name = (\\S+)\$" $parts -> value] || ![string is double -strict $value]} {
+        fail "benches/parts.spice gives no number for $name"
+    }
+    return $value
+}
+
 # Read a deck and point its includes at the project
 proc deck_body {path} {
     global root

@@ -147,12 +147,7 @@ set vknee_n [knee $heads $sinks]
 set f3db [lindex [rows $string pole 1] 0 0]
 set ienv 60e-9
 set ibias 90e-9
-set channel [open [file join $root benches parts.spice]]
-set parts [read $channel]
-close $channel
-if {![regexp -line {^\.param vc27_max = (\S+)$} $parts -> vc27_max]} {
-    fail "benches/parts.spice gives no vc27_max"
-}
+set vc27_max [parts_parameter vc27_max]
 set vc_max [expr {$vc27_max*($temperature + 273.15)/300.15}]
 set gain_vc_max [expr {$aw_p*exp($kappa_p*$vc_max/$ut)}]
 set iqui_raw [expr {$ienv*$ienv/(0.1*$gain_vc_max*$ibias)}]
