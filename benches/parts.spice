@@ -1,10 +1,10 @@
 * bench parts
 
 * maximum gain, where func gives A*B near 10^4 at tt
-.param vc27_max = 0.1605
+.param vc27_max = 0.1628
 
-* slope of the gain law, 48.5 dB over 0 to 0.1605 V in the gain bench at tt
-.param kappa = 0.90
+* slope of the gain law, 47.6 dB over 0 to 0.1628 V in the gain bench at tt
+.param kappa = 0.87
 .param ut27 = 0.025865
 .param ibias_nom = 90n
 

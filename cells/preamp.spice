@@ -3,10 +3,10 @@
 * one half, A = 0.5*exp((vs - vss)/UT) with the diode on the shared source node
 * The pbias port is kept for the processor's gain simulator and is not used inside.
 .subckt preamp_half iin vs out pbias vdd vss
-XMIN iin iin sa vss sky130_fd_pr__nfet_01v8_lvt W=25 L=1 m=8 mult=8 ad=7.25 as=7.25 pd=50.58 ps=50.58
-+ $ 25 nA/sq at 5 uA, L = 1 against DIBL with out at vmid
-XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=25 L=1 m=4 mult=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
-+ $ half of XMIN, 100 nA/sq at the 10 uA peak
+XMIN iin iin sa vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 m=8 mult=8 ad=7.25 as=7.25 pd=50.58 ps=50.58
++ $ 12.5 nA/sq at 5 uA; L = 0.5 keeps the 2 nA input node above 8 kHz at 70 C
+XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 m=4 mult=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
++ $ half of XMIN, 50 nA/sq at the 10 uA peak
 RSA sa vs sky130_fd_pr__res_generic_m1 w=4 l=20
 + $ metal strap from the diode's source to the shared node
 .ends

@@ -39,9 +39,9 @@ The plan of the string was reviewed before design by readers who had only the sp
      - bw
    * - 6
      - The bandwidth budget was worked at 27 C.
-     - breaks bandwidth at ff
-     - The budget is kept at ff, 70 C. The corner run is pending.
-     - bw at ff (pending)
+     - breaks bandwidth hot
+     - Closed at ff alone, hiding 6.94 kHz at ss, 70 C. Preamp half at L = 0.5 halves the input nodes' gate: 8.88 kHz worst.
+     - bw, bandwidth_crossings
    * - 7
      - One VC node for both halves lets the large half move the small half's gain.
      - risks floor

@@ -759,10 +759,10 @@ proc draw_qprocessor_gain {} {
             O {set name xmout[incr nmout]}
             D {set name dummy_n$k}
         }
-        gs_mos $name nfet_01v8_lvt 25 1 $x $yb
+        gs_mos $name nfet_01v8_lvt 25 0.5 $x $yb
         lappend ptaps [expr {$x + 1.35}]
-        set xl [expr {$x - 0.645}]
-        set xr [expr {$x + 0.645}]
+        set xl [expr {$x - 0.395}]
+        set xr [expr {$x + 0.395}]
         if {$k < 7} {set xs $xl; set xd $xr} else {set xs $xr; set xd $xl}
         switch $kind {
             I {

@@ -1,6 +1,6 @@
 # iserend
 
-iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, which is meant to hold the output drivers at a fixed low floor at every input level and gain. From 60 nA to 5 uA peak at maximum gain each driver's minimum stays within a factor of 1.52 of its 60 nA value at every corner (floor bench). A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
+iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, which is meant to hold the output drivers at a fixed low floor at every input level and gain. From 60 nA to 5 uA peak at maximum gain each driver's minimum stays within a factor of 1.56 of its 60 nA value at every corner (floor bench). A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
 
 The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Quiescent Current Control for a General-Purpose Hearing Aid Chip" (van der Woerd, Serdijn, Davidse, van Roermund), translated into subthreshold MOS loops of nfet_01v8_lvt and pfet_01v8.
 
@@ -16,32 +16,33 @@ The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Qu
 
 ## Results
 
-The string's figures come from one `signoff run signoff/iserend.toml` with the bench named. In every bench that holds the processor, the processor is simulated from its drawn layout (Magic's extraction, capacitance only, with parallel unit fingers merged), and the other blocks from their schematics; the Netlist column says which. The processor rows come from the processor alone (qproc, qgain). The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.1605 V, where the string gives A·B close to 10^4 at tt (func reads 1.00 Vpp from 60 nA). The margin is the worst figure's distance from its limit.
+The string's figures come from one `signoff run signoff/iserend.toml` with the bench named. In every bench that holds the processor, the processor is simulated from its drawn layout (Magic's extraction, capacitance only, with parallel unit fingers merged), and the other blocks from their schematics; the Netlist column says which. The processor rows come from the processor alone (qproc, qgain). The corners are tt (1.3 V, 27 C), ss (1.2 V, 0 C, high R and C) and ff (1.6 V, 70 C, low R and C). Maximum gain is VC27 = 0.1628 V, where the string gives A·B close to 10^4 at tt (func reads 1.00 Vpp from 60 nA). The bandwidth row also holds at both ends of the supply and temperature ranges (1.2 and 1.6 V, 0 and 70 C) at each corner. The margin is the worst figure's distance from its limit.
 
 | Row | Limit | tt | Worst (corner) | Margin | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Output at 60 nA peak, maximum gain, 800 ohm | at least 0.8 Vpp | 1.00 Vpp | 0.918 Vpp (ss) | 15% | func | string, processor extracted | met |
-| Gain span | at least 40 dB | 48.5 dB | 48.3 dB (ss) | 8.3 dB | gain | string, processor extracted | met |
-| Smallest gain step | at least 0 dB | 4.21 dB | 4.17 dB (ff) | 4.2 dB | gain | string, processor extracted | met |
-| -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 8.13 kHz | 8.13 kHz (tt) | 1.6% | bw | string, processor extracted | met, stretch missed |
-| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 3.48% (800 ohm), 0.92% (6 kohm) | 3.54% (ss, 800 ohm) | -1.5 points | thd | string, processor extracted | missed, out of reach, pending |
-| THD at the worst 800 ohm point, 20 samples | at most 2% | 3.85% worst sample | | | thd | string, processor extracted | missed, pending |
-| Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.91 Vpp (ss) | 19% | swing | string, processor extracted | met |
-| Swing at 1.1 V (stretch) | at least 1.6 Vpp | | 0.96 Vpp (ss) | | swing | string, processor extracted | stretch missed |
-| Quiescent supply current | at most 120 uA | 98.4 uA | | 18% | iq | string, processor extracted | met |
-| Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.39 | 1.51 (ss) | 24% | floor | string, processor extracted | met |
-| Driver floor at A = 10 and A = 1 | at most 2 | 1.93 | 2.49 (ss) | -25% | floor, sweep 1 | string, processor extracted | missed, pending |
-| IQUI at the test pin, 20 samples | at most 30% | 15.2% worst sample | | 14.8 points | iqui | string, processor extracted | met |
-| Step overshoot of the loops | at most 20% | 2.66% | 2.84% (ff) | 17 points | stability | string, processor extracted | met |
-| Start-up settling to the operating point | at most 10 ms | 0.76 ms | 0.76 ms (tt) | 92% | startup | string, processor extracted | met |
-| Output common mode against VDD/2 | at most 25 mV | 2.8 mV | 5.95 mV (ff) | 19 mV | common | string, processor extracted | met |
+| Output at 60 nA peak, maximum gain, 800 ohm | at least 0.8 Vpp | 1.00 Vpp | 0.925 Vpp (ss) | 16% | func | string, processor extracted | met |
+| Gain span | at least 40 dB | 47.6 dB | 47.3 dB (ff) | 7.3 dB | gain | string, processor extracted | met |
+| Smallest gain step | at least 0 dB | 4.19 dB | 3.96 dB (ff) | 4.0 dB | gain | string, processor extracted | met |
+| -3 dB bandwidth at maximum gain | at least 8 kHz (12 stretch) | 10.58 kHz | 10.58 kHz (tt) | 32% | bw | string, processor extracted | met, stretch missed |
+| -3 dB bandwidth at 1.2 and 1.6 V, 0 and 70 C | at least 8 kHz | 9.52 kHz (1.6 V, 70 C) | 8.88 kHz (ss, 1.6 V, 70 C) | 11% | bw | string, processor extracted | met |
+| THD at 0.8 Vpp, 800 ohm and 6 kohm | at most 2% | 2.66% (800 ohm), 0.69% (6 kohm) | 2.82% (ff, 800 ohm) | -0.82 points | thd | string, processor extracted | missed, out of reach, pending |
+| THD at the worst 800 ohm point, 20 samples | at most 2% | 3.29% worst sample | | | thd | string, processor extracted | missed, pending |
+| Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.94 Vpp (ss) | 21% | swing | string, processor extracted | met |
+| Swing at 1.1 V (stretch) | at least 1.6 Vpp | | 0.97 Vpp (ss) | | swing | string, processor extracted | stretch missed |
+| Quiescent supply current | at most 120 uA | 95.9 uA | | 20% | iq | string, processor extracted | met |
+| Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.41 | 1.56 (ss) | 22% | floor | string, processor extracted | met |
+| Driver floor at A = 10 and A = 1 | at most 2 | 1.84 | 2.39 (ss) | -19% | floor, sweep 1 | string, processor extracted | missed, pending |
+| IQUI at the test pin, 20 samples | at most 30% | 14.4% worst sample | | 15.6 points | iqui | string, processor extracted | met |
+| Step overshoot of the loops | at most 20% | 3.17% | 3.42% (ff) | 17 points | stability | string, processor extracted | met |
+| Start-up settling to the operating point | at most 10 ms | 0.74 ms | 0.74 ms (tt) | 93% | startup | string, processor extracted | met |
+| Output common mode against VDD/2 | at most 25 mV | 2.8 mV | 5.94 mV (ff) | 19 mV | common | string, processor extracted | met |
 | Output common mode, 20 samples | at most 25 mV | 6.6 mV worst sample | | 18 mV | common | string, processor extracted | met |
-| Zero-input load current | at most 2 uA | 0.81 uA | 1.54 uA (ff) | 0.46 uA | common | string, processor extracted | met |
-| Processor IQUI against its law | at most 10% | 9.8% | 11.4% (ss) | -1.4 points | qproc | processor extracted | missed, pending |
-| Processor IRET against its law | at most 10% | 10.2% | 16.1% (ff) | -6.1 points | qproc | processor extracted | missed, pending |
-| Processor IGAIN against the halves' gain | at most 10% | 13.2% | 19.3% (ff) | -9.3 points | qgain | processor extracted, preamp schematic | missed, pending |
+| Zero-input load current | at most 2 uA | 0.70 uA | 1.35 uA (ff) | 0.65 uA | common | string, processor extracted | met |
+| Processor IQUI against its law | at most 10% | 8.9% | 11.7% (ss) | -1.7 points | qproc | processor extracted | missed, pending |
+| Processor IRET against its law | at most 10% | 10.8% | 14.7% (ff) | -4.7 points | qproc | processor extracted | missed, pending |
+| Processor IGAIN against the halves' gain | at most 10% | 11.5% | 20.3% (ff) | -10.3 points | qgain | processor extracted, preamp schematic | missed, pending |
 | Processor IQUI near its 1.5 uA limit | 1.2 to 1.8 uA | 1.59 uA | 1.56 uA (ss), 1.64 uA (ff) | 0.16 uA | qproc | processor extracted | met |
-| Model against the transistors, 1 kHz gain over 12 VC settings | at most 1 dB | 0.48 dB | 0.54 dB (ss) | 0.46 dB | model | model, against the string with the processor extracted | met |
+| Model against the transistors, 1 kHz gain over 12 VC settings | at most 1 dB | 0.37 dB | 0.40 dB (ss) | 0.60 dB | model | model, against the string with the processor extracted | met |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | seq (Icarus) | logic | met |
 | Sequencer routing DRC and antenna violations | 0 | 0 | | | flow | routed sequencer, sky130hd | met |
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 | | 1589 ns (slow) | 1589 ns | flow | routed sequencer, OpenRCX parasitics | met |
@@ -63,16 +64,16 @@ Figures that moved from the schematic (devices only, no wire estimates) to the e
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| -3 dB bandwidth at maximum gain | bw | 8.19 to 8.13 kHz (-0.7%) | 8.72 to 8.67 kHz (-0.6%) | 8.29 to 8.18 kHz (-1.4%) |
-| Start-up settling | startup | 0.61 to 0.76 ms | 0.47 to 0.49 ms | 0.62 to 0.64 ms |
-| Worst loop overshoot | stability | 3.14 to 2.66% | 2.72 to 2.25% | 2.98 to 2.84% |
-| Processor IQUI against its law | qproc | 9.33 to 9.77% | 11.13 to 11.40% | 4.64 to 5.30% |
-| Processor IRET against its law | qproc | 10.21% both | 10.37% both | 16.01 to 16.12% |
-| Processor IGAIN against the halves' gain | qgain | 13.16 to 13.15% | 11.29 to 11.28% | 19.27 to 19.26% |
-| IQUI at the test pin, worst of 20 samples | iqui | 13.8 to 15.2% | | |
+| -3 dB bandwidth at maximum gain | bw | 10.65 to 10.58 kHz (-0.7%) | 11.26 to 11.20 kHz (-0.6%) | 10.88 to 10.74 kHz (-1.3%) |
+| Start-up settling | startup | 0.59 to 0.74 ms | 0.42 to 0.45 ms | 0.58 to 0.53 ms |
+| Worst loop overshoot | stability | 3.37 to 3.17% | 2.88 to 2.55% | 3.50 to 3.42% |
+| Processor IQUI against its law | qproc | 8.67 to 8.94% | 11.66% both | 4.69 to 4.76% |
+| Processor IRET against its law | qproc | 10.81% both | 10.95% both | 14.62 to 14.70% |
+| Processor IGAIN against the halves' gain | qgain | 11.56 to 11.55% | 8.84 to 8.83% | 20.33 to 20.32% |
+| IQUI at the test pin, worst of 20 samples | iqui | 13.3 to 14.4% | | |
 | Output common mode, worst of 20 samples | common | 7.2 to 6.6 mV | | |
 
-The schematic figures come from `signoff sim signoff/iserend.toml BENCH --schematic` on the same cells, the extracted ones from the full run above. The output (func) at the three corners and the common mode at tt agree to four digits. THD and the low-gain floor equal, to three digits, the worst values of a schematic run made earlier in this change with the wire estimates still in; swing and the driver floor were not run on the schematic. A mismatch sample of the extraction draws other values than the same sample of the schematic, because the processor's units are grouped into other instances, so only the worst of 20 compares. The extraction's diffusion areas (the p-wells' junction to the deep n-well alone is about 173 fF each) are the likely cause of the slower start-up at tt and, through leakage at 70 C, of the IQUI error's move at ff; neither was traced further.
+The schematic figures come from `signoff sim signoff/iserend.toml BENCH --schematic` on the same cells, the extracted ones from the full run above. The output (func) at the three corners, the swing and the common mode at tt agree to four digits, and THD and both driver floor rows agree within 0.2%. A mismatch sample of the extraction draws other values than the same sample of the schematic, because the processor's units are grouped into other instances, so only the worst of 20 compares. The extraction's diffusion areas (the p-wells' junction to the deep n-well alone is about 173 fF each) are the likely cause of the slower start-up at tt; it was not traced further.
 
 The layout review's open findings are listed in `signoff/pending` (layout_parallel_wires, layout_area) and in the design review. The loop wells' taps are up to 11.5 um from a finger, inside the kit's 15 um, but the block must stay more than 250 um from the pad ring, where 6 um applies.
 
@@ -82,13 +83,13 @@ Measured by the budget bench at tt (zero input, maximum gain, test mode off, mea
 
 | Block | Current |
 |---|---|
-| output_stage drivers, two pfet drivers | 85.9 uA |
-| output_stage mirror inputs, inversion, common-mode loop, dividers | 6.0 uA |
-| qprocessor | 5.0 uA |
+| output_stage drivers, two pfet drivers | 83.8 uA |
+| output_stage mirror inputs, inversion, common-mode loop, dividers | 5.9 uA |
+| qprocessor | 4.7 uA |
 | preamp, two halves and the source-node driver | 1.04 uA |
 | phase_splitter, level servo and its divider | 0.41 uA |
 | test_mux | 0.14 uA |
-| total | 98.4 uA |
+| total | 95.9 uA |
 
 ## Behavioural model
 
@@ -106,16 +107,16 @@ The model bench (`signoff sim signoff/iserend.toml model --corner tt`, `benches/
 
 | Model figure | tt | ss | ff | String |
 |---|---|---|---|---|
-| worst 1 kHz gain difference, 12 settings | 0.48 dB | 0.54 dB | 0.38 dB | |
-| gain at maximum | 141.18 dB | 140.59 dB | 141.98 dB | 141.64, 141.13, 142.11 dB (gain) |
-| bandwidth at maximum gain | 8.15 kHz | 8.68 kHz | 8.20 kHz | 8.13, 8.67, 8.18 kHz (bw) |
-| output at 60 nA peak, maximum gain, 800 ohm | 1.022 Vpp | 0.929 Vpp | 1.135 Vpp | 1.002, 0.918, 1.130 Vpp (func) |
+| worst 1 kHz gain difference, 12 settings | 0.37 dB | 0.40 dB | 0.26 dB | |
+| gain at maximum | 140.57 dB | 139.96 dB | 141.42 dB | 140.90, 140.34, 141.30 dB (gain) |
+| bandwidth at maximum gain | 10.59 kHz | 11.21 kHz | 10.75 kHz | 10.58, 11.20, 10.74 kHz (bw) |
+| output at 60 nA peak, maximum gain, 800 ohm | 1.021 Vpp | 0.938 Vpp | 1.082 Vpp | 1.000, 0.925, 1.131 Vpp (func) |
 
-The model's gain is low at both ends of the range and within 0.02 dB in the middle, because the string's gain law is not exactly exponential. The figures come from the model bench with the processor extracted in the string.
+At tt and ss the model's gain is low at both ends of the range and within 0.02 dB in the middle, because the string's gain law is not exactly exponential. The figures come from the model bench with the processor extracted in the string.
 
-`make thd-grid CORNER=tt` (or ss, ff) runs the model bench at that corner and then the full THD grid on the model: 8 gain settings from 0.5 to 100, 7 input peaks from 60 nA to 5 uA and both loads, with IENV from the envelope contract. It writes `doc/thd_grid_CORNER.md`, `doc/data/thd_grid_CORNER.csv` and `doc/thd_grid_CORNER.png`, misses included. The grids in `doc/` were made this way. At the THD bench's worst point (A = 83, 60 nA, 800 ohm) the model gives 2.45% at 0.88 Vpp at tt, where the string gives 3.48% at 0.8 Vpp, so it understates the distortion of the preamp half.
+`make thd-grid CORNER=tt` (or ss, ff) runs the model bench at that corner and then the full THD grid on the model: 8 gain settings from 0.5 to 100, 7 input peaks from 60 nA to 5 uA and both loads, with IENV from the envelope contract. It writes `doc/thd_grid_CORNER.md`, `doc/data/thd_grid_CORNER.csv` and `doc/thd_grid_CORNER.png`, misses included. The grids in `doc/` were made this way. At the THD bench's worst point (A = 83, 60 nA, 800 ohm) the model gives 1.84% at 0.87 Vpp at tt, where the string gives 2.66% at 0.8 Vpp, so it understates the distortion of the preamp half.
 
-A planted fault (`tests/faults/preamp_negative_source.patch`) puts the negative preamp half's source on vss. The model bench reads it in the negative half's law, so the model's gain at maximum falls from 141.18 to 135.2 dB and its output at 60 nA to 0.51 Vpp (model, tt), and the function row catches it on the string (0.50 Vpp at tt).
+A planted fault (`tests/faults/preamp_negative_source.patch`) puts the negative preamp half's source on vss. The model bench reads it in the negative half's law, so the model's gain at maximum falls from 140.57 to 134.59 dB and its output at 60 nA to 0.51 Vpp (model, tt), and the function row catches it on the string (0.50 Vpp at tt).
 
 ## Sequencer flow
 
@@ -150,7 +151,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/i
 | iin | in | signal current from the front end, 60 nA to 5 uA peak |
 | ienv | in | envelope current, 60 nA at zero input |
 | ibias | in | bias current, 90 nA |
-| vc | in | gain control, 0 to 0.1605 V at 27 C, PTAT |
+| vc | in | gain control, 0 to 0.1628 V at 27 C, PTAT |
 | outp, outn | out | receiver terminals |
 | tpin | in/out | test pin: reads copies of IQUI, IRET and IGAIN forced at VDD/2, or the output common mode |
 | sel0 to sel3 | in | test selects from the sequencer, one-hot, all low in normal use |

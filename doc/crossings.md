@@ -14,52 +14,52 @@ Written by benches/crossings.tcl (`make crossings`), with the processor simulate
 
 | Figure | slow_cold_low_supply | slow_cold_high_supply | fast_hot_low_supply | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|
-| vout_pp | 0.87079 | 0.91292 | 0.99285 | 0.8709 | 1.0398 |
-| cm_avg | 0.59891 | 0.79703 | 0.5962 | 0.59892 | 0.79423 |
-| supply | -0.00067531 | -0.00082266 | -0.00081319 | -0.00067596 | -0.00098192 |
-| thd_pct | 2.3708 | 1.8648 | 1.9675 | 2.3791 | 1.5457 |
+| vout_pp | 0.89099 | 0.9537 | 0.99045 | 0.8912 | 1.0585 |
+| cm_avg | 0.59892 | 0.79703 | 0.5962 | 0.59892 | 0.79423 |
+| supply | -0.00066148 | -0.00081856 | -0.00079777 | -0.00066217 | -0.00097793 |
+| thd_pct | 1.9509 | 1.5431 | 1.7089 | 1.9605 | 1.3404 |
 
 ## qproc
 
 | Figure | slow_cold_low_supply | slow_cold_high_supply | fast_hot_low_supply | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|
 | env | 5.6217e-08..3.9547e-07 | 5.6217e-08..3.9547e-07 | 5.72e-08..3.9635e-07 | 5.6217e-08..3.9547e-07 | 5.72e-08..3.9635e-07 |
-| bias | 8.6013e-08..8.6013e-08 | 8.6013e-08..8.6014e-08 | 8.698e-08..8.6981e-08 | 8.6013e-08..8.6013e-08 | 8.698e-08..8.6983e-08 |
-| quiescent | 3.1203e-09..1.0425e-06 | 2.832e-09..9.9717e-07 | 3.0604e-09..1.0456e-06 | 3.119e-09..1.0421e-06 | 2.8257e-09..9.9507e-07 |
-| quiescent_low | 3.0513e-09..1.0241e-06 | 2.7071e-09..9.6644e-07 | 2.986e-09..1.026e-06 | 3.0499e-09..1.0237e-06 | 2.6916e-09..9.6296e-07 |
-| quiescent_copy | 3.18e-09..1.058e-06 | 2.8753e-09..1.0082e-06 | 3.118e-09..1.0615e-06 | 3.1799e-09..1.0587e-06 | 2.8663e-09..1.0052e-06 |
-| gain | 1.2335e-07..9.1768e-07 | 1.3892e-07..1.0306e-06 | 1.373e-07..1.0403e-06 | 1.2363e-07..9.1838e-07 | 1.5221e-07..1.1508e-06 |
-| return_p | 3.6581e-08..1.791e-06 | 3.71e-08..1.9628e-06 | 3.9445e-08..1.8251e-06 | 3.6581e-08..1.791e-06 | 4.0163e-08..2.104e-06 |
-| return_n | 3.6581e-08..1.791e-06 | 3.71e-08..1.9628e-06 | 3.9445e-08..1.8251e-06 | 3.6581e-08..1.791e-06 | 4.0163e-08..2.1039e-06 |
-| iq_ua | 3.7472e-06..3.7472 | 4.1834e-06..4.1833 | 4.1964e-06..4.1964 | 3.8368e-06..3.8368 | 4.5347e-06..4.5347 |
-| limit | 1.5578e-6 | 1.6151e-6 | 1.5733e-6 | 1.5579e-6 | 1.6314e-6 |
-| limit_low | 1.5303e-6 | 1.5656e-6 | 1.5662e-6 | 1.5303e-6 | 1.5931e-6 |
-| before | 2.2038e-08..1.6268e-07 | 1.9971e-08..1.4859e-07 | 2.037e-08..1.5377e-07 | 2.2039e-08..1.6264e-07 | 1.8724e-08..1.4158e-07 |
-| after | 4.8696e-08..3.2126e-07 | 4.4231e-08..2.9589e-07 | 4.4514e-08..3.0668e-07 | 4.8704e-08..3.2124e-07 | 4.0958e-08..2.8377e-07 |
-| peak | 4.0291e-09..3.3478e-07 | 3.6431e-09..3.0176e-07 | 3.9083e-09..3.18e-07 | 4.029e-09..3.3582e-07 | 3.5915e-09..2.8811e-07 |
-| final | 4.0289e-9 | 3.6428e-9 | 3.9074e-9 | 4.0288e-9 | 3.5903e-9 |
-| t_low | 0.00066669 | 0.00067112 | 0.00068099 | 0.00066616 | 0.00068571 |
-| iqui_err_pct | 11.399 | 11.724 | 6.3958 | 11.37 | 5.3284 |
-| iqui_t_err_pct | 7.7441 | 6.2383 | 2.9335 | 7.6516 | 2.2832 |
-| iret_err_pct | 10.372 | 12.095 | 15.53 | 10.262 | 16.211 |
-| iqui_limit_na | 1557.8 | 1615.1 | 1573.3 | 1557.9 | 1631.4 |
-| iqui_limit_low_na | 1530.3 | 1565.6 | 1566.2 | 1530.3 | 1593.1 |
-| iqui_overshoot_pct | 8.5275 | 3.9838 | 7.4015 | 9.1944 | 3.0546 |
-| iqui_settle_us | 66.688 | 71.118 | 80.987 | 66.159 | 85.713 |
+| bias | 8.6012e-08..8.6013e-08 | 8.6011e-08..8.6013e-08 | 8.698e-08..8.698e-08 | 8.6013e-08..8.6013e-08 | 8.698e-08..8.698e-08 |
+| quiescent | 3.6532e-09..1.1392e-06 | 3.2745e-09..1.0874e-06 | 3.4514e-09..1.0982e-06 | 3.6514e-09..1.1386e-06 | 3.1447e-09..1.0369e-06 |
+| quiescent_low | 3.577e-09..1.119e-06 | 3.1409e-09..1.0545e-06 | 3.3715e-09..1.0774e-06 | 3.5753e-09..1.1185e-06 | 3.0038e-09..1.003e-06 |
+| quiescent_copy | 3.7233e-09..1.156e-06 | 3.3248e-09..1.0993e-06 | 3.5165e-09..1.1149e-06 | 3.7227e-09..1.1567e-06 | 3.1901e-09..1.0474e-06 |
+| gain | 1.1101e-07..7.9104e-07 | 1.2631e-07..8.9901e-07 | 1.3046e-07..9.2545e-07 | 1.1127e-07..7.9166e-07 | 1.462e-07..1.0371e-06 |
+| return_p | 3.6559e-08..1.7934e-06 | 3.707e-08..1.9602e-06 | 3.9425e-08..1.8285e-06 | 3.6559e-08..1.7934e-06 | 4.0146e-08..2.1017e-06 |
+| return_n | 3.6559e-08..1.7934e-06 | 3.707e-08..1.9601e-06 | 3.9425e-08..1.8285e-06 | 3.6559e-08..1.7934e-06 | 4.0146e-08..2.1018e-06 |
+| iq_ua | 3.4022e-06..3.4022 | 3.8237e-06..3.8237 | 3.8814e-06..3.8814 | 3.4917e-06..3.4917 | 4.2217e-06..4.2217 |
+| limit | 1.5579e-6 | 1.6152e-6 | 1.5744e-6 | 1.5579e-6 | 1.6311e-6 |
+| limit_low | 1.5303e-6 | 1.5656e-6 | 1.5645e-6 | 1.5303e-6 | 1.5924e-6 |
+| before | 2.5736e-08..1.7979e-07 | 2.3046e-08..1.6282e-07 | 2.2974e-08..1.6164e-07 | 2.5735e-08..1.7974e-07 | 2.0843e-08..1.473e-07 |
+| after | 5.6753e-08..3.5407e-07 | 5.0954e-08..3.2373e-07 | 5.017e-08..3.2231e-07 | 5.6756e-08..3.5404e-07 | 4.5571e-08..2.9525e-07 |
+| peak | 4.7166e-09..3.7529e-07 | 4.2122e-09..3.3475e-07 | 4.4085e-09..3.3658e-07 | 4.7159e-09..3.7578e-07 | 3.9981e-09..3.0132e-07 |
+| final | 4.7166e-9 | 4.2121e-9 | 4.4081e-9 | 4.7159e-9 | 3.9974e-9 |
+| t_low | 0.00065888 | 0.00066358 | 0.00067354 | 0.00065834 | 0.00067902 |
+| iqui_err_pct | 11.659 | 10.652 | 6.5155 | 11.599 | 4.7876 |
+| iqui_t_err_pct | 8.4789 | 5.4207 | 3.059 | 8.3837 | 2.2414 |
+| iret_err_pct | 10.953 | 13.117 | 14.037 | 10.84 | 14.785 |
+| iqui_limit_na | 1557.9 | 1615.2 | 1574.4 | 1557.9 | 1631.1 |
+| iqui_limit_low_na | 1530.3 | 1565.6 | 1564.5 | 1530.3 | 1592.4 |
+| iqui_overshoot_pct | 12.175 | 6.8462 | 8.8792 | 12.473 | 4.1038 |
+| iqui_settle_us | 58.884 | 63.585 | 73.54 | 58.344 | 79.025 |
 
 ## qgain
 
 | Figure | slow_cold_low_supply | slow_cold_high_supply | fast_hot_low_supply | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|
 | bias | 8.6013e-8 | 8.6013e-8 | 8.698e-8 | 8.6013e-8 | 8.698e-8 |
-| gain | 1.223e-07..8.8355e-07 | 1.3795e-07..9.9411e-07 | 1.3613e-07..1.0053e-06 | 1.2238e-07..8.8425e-07 | 1.5128e-07..1.1133e-06 |
+| gain | 1.1015e-07..7.618e-07 | 1.2552e-07..8.6739e-07 | 1.2943e-07..8.9504e-07 | 1.1022e-07..7.6242e-07 | 1.4541e-07..1.004e-06 |
 | in_p | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 |
 | in_n | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 | 4e-09..4e-08 |
-| out_p | 4.5674e-07..5.1108e-07 | 4.908e-07..5.4858e-07 | 5.1312e-07..5.499e-07 | 4.5674e-07..5.1108e-07 | 5.4503e-07..5.8377e-07 |
-| out_n | 4.5674e-07..5.1108e-07 | 4.908e-07..5.4858e-07 | 5.1312e-07..5.499e-07 | 4.5674e-07..5.1108e-07 | 5.4503e-07..5.8377e-07 |
-| out_ref | 1.2304e-07..8.9923e-07 | 1.3215e-07..9.6563e-07 | 1.3485e-07..1.0102e-06 | 1.2304e-07..8.9923e-07 | 1.4323e-07..1.0723e-06 |
-| igain_err_pct | 11.283 | 16.942 | 13.841 | 11.354 | 19.171 |
-| igain_sim_err_pct | 1.7439 | 4.3852 | 0.9475 | 1.6663 | 5.6196 |
+| out_p | 3.8536e-07..4.7067e-07 | 4.1804e-07..5.1005e-07 | 4.6172e-07..5.1864e-07 | 3.8536e-07..4.7067e-07 | 4.9544e-07..5.5622e-07 |
+| out_n | 3.8536e-07..4.7067e-07 | 4.1804e-07..5.1005e-07 | 4.6172e-07..5.1864e-07 | 3.8536e-07..4.7067e-07 | 4.9544e-07..5.5622e-07 |
+| out_ref | 1.1076e-07..7.7531e-07 | 1.2006e-07..8.4081e-07 | 1.2826e-07..9.0015e-07 | 1.1076e-07..7.7531e-07 | 1.3759e-07..9.6565e-07 |
+| igain_err_pct | 8.8288 | 14.45 | 14.769 | 8.9039 | 20.221 |
+| igain_sim_err_pct | 1.7429 | 4.5515 | 0.91226 | 1.6626 | 5.6809 |
 
 ## mux
 
@@ -99,18 +99,18 @@ Written by benches/crossings.tcl (`make crossings`), with the processor simulate
 
 | Bench | Crossing | Row | Result |
 |---|---|---|---|
-| qproc | slow_cold_low_supply | processor_iqui | missed: 11.39878 % (at most 10) at ss |
-| qproc | slow_cold_low_supply | processor_iret | missed: 10.3719 % (at most 10) at ss |
-| qproc | slow_cold_high_supply | processor_iqui | missed: 11.72353 % (at most 10) at slow_cold_high_supply |
-| qproc | slow_cold_high_supply | processor_iret | missed: 12.09539 % (at most 10) at slow_cold_high_supply |
-| qproc | fast_hot_low_supply | processor_iqui | met: 6.395771 % (at most 10) at fast_hot_low_supply |
-| qproc | fast_hot_low_supply | processor_iret | missed: 15.52971 % (at most 10) at fast_hot_low_supply |
-| qproc | slow_low_passives | processor_iqui | missed: 11.3702 % (at most 10) at slow_low_passives |
-| qproc | slow_low_passives | processor_iret | missed: 10.26236 % (at most 10) at slow_low_passives |
-| qproc | fast_high_passives | processor_iqui | met: 5.328364 % (at most 10) at fast_high_passives |
-| qproc | fast_high_passives | processor_iret | missed: 16.21107 % (at most 10) at fast_high_passives |
-| qgain | slow_cold_low_supply | processor_igain | missed on the schematic: 11.28316 % (at most 10) at ss |
-| qgain | slow_cold_high_supply | processor_igain | missed on the schematic: 16.94222 % (at most 10) at slow_cold_high_supply |
-| qgain | fast_hot_low_supply | processor_igain | missed on the schematic: 13.84109 % (at most 10) at fast_hot_low_supply |
-| qgain | slow_low_passives | processor_igain | missed on the schematic: 11.35409 % (at most 10) at slow_low_passives |
-| qgain | fast_high_passives | processor_igain | missed on the schematic: 19.17119 % (at most 10) at fast_high_passives |
+| qproc | slow_cold_low_supply | processor_iqui | missed: 11.65907 % (at most 10) at ss |
+| qproc | slow_cold_low_supply | processor_iret | missed: 10.95343 % (at most 10) at ss |
+| qproc | slow_cold_high_supply | processor_iqui | missed: 10.65191 % (at most 10) at slow_cold_high_supply |
+| qproc | slow_cold_high_supply | processor_iret | missed: 13.11706 % (at most 10) at slow_cold_high_supply |
+| qproc | fast_hot_low_supply | processor_iqui | met: 6.515468 % (at most 10) at fast_hot_low_supply |
+| qproc | fast_hot_low_supply | processor_iret | missed: 14.03714 % (at most 10) at fast_hot_low_supply |
+| qproc | slow_low_passives | processor_iqui | missed: 11.59907 % (at most 10) at slow_low_passives |
+| qproc | slow_low_passives | processor_iret | missed: 10.83985 % (at most 10) at slow_low_passives |
+| qproc | fast_high_passives | processor_iqui | met: 4.787561 % (at most 10) at fast_high_passives |
+| qproc | fast_high_passives | processor_iret | missed: 14.78545 % (at most 10) at fast_high_passives |
+| qgain | slow_cold_low_supply | processor_igain | met on the schematic: 8.828804 % (at most 10) at ss |
+| qgain | slow_cold_high_supply | processor_igain | missed on the schematic: 14.45003 % (at most 10) at slow_cold_high_supply |
+| qgain | fast_hot_low_supply | processor_igain | missed on the schematic: 14.7687 % (at most 10) at fast_hot_low_supply |
+| qgain | slow_low_passives | processor_igain | met on the schematic: 8.903918 % (at most 10) at slow_low_passives |
+| qgain | fast_high_passives | processor_igain | missed on the schematic: 20.22099 % (at most 10) at fast_high_passives |

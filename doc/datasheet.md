@@ -1,6 +1,6 @@
 # iserend datasheet
 
-iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on SKY130 (sky130A). It takes the front end's signal current, 60 nA to 5 uA peak, and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell. The string works in current mode and in class AB. A translinear phase splitter divides the input into two halves whose product is IQUI², a current-mirror preamplifier sets the gain with a source-voltage difference, and a bridged class-AB mirror stage with a gain of 100 drives both receiver terminals. A translinear processor computes IQUI = IENV²/IGAIN from the envelope and the gain, so the output drivers idle at a floor that moves little with input level and gain (29 to 40 uA at maximum gain over the corners). A test multiplexer and a sequencer bring copies of the processor's currents and the output common mode to one test pin.
+iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on SKY130 (sky130A). It takes the front end's signal current, 60 nA to 5 uA peak, and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell. The string works in current mode and in class AB. A translinear phase splitter divides the input into two halves whose product is IQUI², a current-mirror preamplifier sets the gain with a source-voltage difference, and a bridged class-AB mirror stage with a gain of 100 drives both receiver terminals. A translinear processor computes IQUI = IENV²/IGAIN from the envelope and the gain, so the output drivers idle at a floor that moves little with input level and gain (29 to 44 uA at maximum gain over the corners). A test multiplexer and a sequencer bring copies of the processor's currents and the output common mode to one test pin.
 
 ```
  IIN ──► phase_splitter ──Ip──► preamp (xA) ──A·Ip──► output_stage (x100) ──► OUTP ┐
@@ -27,7 +27,7 @@ Every figure below names the bench that made it and its netlist. "String" means 
 | iin | current in | signal current from the front end, returned to VDD/2 |
 | ienv | current in | envelope current, see the envelope contract |
 | ibias | current in | bias current, 90 nA |
-| vc | voltage in | gain control, 0 to 0.1605 V at 27 C, PTAT |
+| vc | voltage in | gain control, 0 to 0.1628 V at 27 C, PTAT |
 | outp, outn | out | receiver terminals |
 | tpin | in/out | test pin, current copies read at VDD/2 or the output common mode |
 | sel0 to sel3 | in | one-hot test selects from the sequencer, all low in normal use |
@@ -43,12 +43,12 @@ Every figure below names the bench that made it and its netlist. "String" means 
 | Temperature | 0 | 27 | 70 | C |
 | Input peak at iin | 0.06 | | 5 | uA |
 | IBIAS | | 90 | | nA |
-| VC at 27 C, PTAT (VC = VC27·T/300.15 K) | 0 | | 0.1605 | V |
+| VC at 27 C, PTAT (VC = VC27·T/300.15 K) | 0 | | 0.1628 | V |
 | Receiver resistance, with 10 mH in series | 800 | | 6000 | ohm |
 | Source impedance of iin, ienv and ibias | 100 Mohm in parallel with 1 pF | | | |
 | Load on each output pad | | 5 | | pF |
 
-Maximum gain is VC27 = 0.1605 V, where the string gives an output of 1.00 Vpp from a 60 nA peak at tt (A·B close to 10^4 in large signal). The front end's source at iin must return to VDD/2, where the splitter's level servo holds the input node, because every 10 mV of difference through the source's 100 Mohm puts about 1 uA on the load at maximum gain.
+Maximum gain is VC27 = 0.1628 V, where the string gives an output of 1.00 Vpp from a 60 nA peak at tt (A·B close to 10^4 in large signal). The front end's source at iin must return to VDD/2, where the splitter's level servo holds the input node, because every 10 mV of difference through the source's 100 Mohm puts about 1 uA on the load at maximum gain.
 
 ## Envelope contract
 
@@ -56,7 +56,7 @@ IENV sets the class-AB split. The front end must hold it at
 
 IENV = 60 nA · (1 + A·Ipk / 400 nA)^(1/4)
 
-where Ipk is the input peak and A the gain setting, from its own copy of the gain law A = 100·exp(0.9·(VC27 - 0.1605 V)/UT). IENV is then 60 nA at zero input at every gain, and each half's minimum over a cycle stays near 400 nA/A, so each driver's floor B·A·m stays near 40 uA by design (29 to 40 uA measured at maximum gain). Every bench of the string uses this contract.
+where Ipk is the input peak and A the gain setting, from its own copy of the gain law A = 100·exp(0.87·(VC27 - 0.1628 V)/UT). IENV is then 60 nA at zero input at every gain, and each half's minimum over a cycle stays near 400 nA/A, so each driver's floor B·A·m stays near 40 uA by design (29 to 44 uA measured at maximum gain). Every bench of the string uses this contract.
 
 | Input peak | IENV at A = 100 | IENV at A = 10 | IENV at A = 1 |
 |---|---|---|---|
@@ -71,36 +71,37 @@ An IENV that grows slower than this lets the small half fall below its floor at 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Differential output | 60 nA peak, 1 kHz, maximum gain, 800 ohm | 0.918 | 1.002 | 1.130 | Vpp | func | string |
-| Gain at VC = 0 | 1 kHz, zero input, output voltage over input current | 92.85 | 93.10 | 93.65 | dB re 1 V/A | gain | string |
-| Gain at maximum | as above, VC27 = 0.1605 V | 141.13 | 141.64 | 142.11 | dB re 1 V/A | gain | string |
-| Gain span | 12 VC settings, 0 to maximum | 48.28 | 48.54 | 48.54 | dB | gain | string |
-| Smallest gain step | between adjacent settings | 4.17 | 4.21 | 4.21 | dB | gain | string |
-| -3 dB bandwidth | maximum gain, receiver current, 800 ohm | 8.13 | 8.13 | 8.67 | kHz | bw | string |
-| THD, 800 ohm | 0.8 Vpp, worst of A = 1, 9 and 83 | 3.45 | 3.48 | 3.54 | % | thd | string |
-| THD, 6 kohm | 0.8 Vpp, worst of A = 0.5, 2.4 and 11 | 0.92 | 0.92 | 0.93 | % | thd | string |
-| THD, 800 ohm, 20 mismatch samples | A = 83, 60 nA, tt | 2.96 | | 3.85 | % | thd | string |
-| Swing at 10% THD | 800 ohm, maximum gain, ss, 1.2 V, 0 C | | 1.91 | | Vpp | swing | string |
-| Swing at 10% THD at 1.1 V | as above at 1.1 V | | 0.96 | | Vpp | swing | string |
-| Quiescent supply current | zero input, maximum gain, test mode off, tt | | 98.4 | | uA | iq | string |
-| Driver floor at 60 nA peak, lowest driver | maximum gain, 800 ohm | 28.5 | 29.0 | 34.8 | uA | floor | string |
-| Driver floor at 60 nA peak, highest driver | maximum gain, 800 ohm | 36.8 | 36.8 | 40.4 | uA | floor | string |
-| Driver floor ratio | 60 nA to 5 uA peak against 60 nA, maximum gain | 1.29 | 1.39 | 1.51 | | floor | string |
-| Driver floor ratio at A = 10 and A = 1 | against the maximum-gain floor at 60 nA | 1.93 | 1.93 | 2.49 | | floor, sweep 1 | string |
-| Output common mode against VDD/2 | zero input to about 1.6 Vpp | 1.2 | 2.8 | 5.95 | mV | common | string |
+| Differential output | 60 nA peak, 1 kHz, maximum gain, 800 ohm | 0.925 | 1.000 | 1.131 | Vpp | func | string |
+| Gain at VC = 0 | 1 kHz, zero input, output voltage over input current | 92.96 | 93.30 | 94.04 | dB re 1 V/A | gain | string |
+| Gain at maximum | as above, VC27 = 0.1628 V | 140.34 | 140.90 | 141.30 | dB re 1 V/A | gain | string |
+| Gain span | 12 VC settings, 0 to maximum | 47.26 | 47.60 | 47.60 | dB | gain | string |
+| Smallest gain step | between adjacent settings | 3.96 | 4.19 | 4.19 | dB | gain | string |
+| -3 dB bandwidth | maximum gain, receiver current, 800 ohm | 10.58 | 10.58 | 11.20 | kHz | bw | string |
+| -3 dB bandwidth at the supply and temperature ends | as above, 1.2 and 1.6 V, 0 and 70 C, at each corner's process and passives | 8.88 | | 12.38 | kHz | bw | string |
+| THD, 800 ohm | 0.8 Vpp, worst of A = 1, 9 and 83 | 2.63 | 2.66 | 2.82 | % | thd | string |
+| THD, 6 kohm | 0.8 Vpp, worst of A = 0.5, 2.4 and 11 | 0.66 | 0.69 | 0.76 | % | thd | string |
+| THD, 800 ohm, 20 mismatch samples | A = 83, 60 nA, tt | 2.32 | | 3.29 | % | thd | string |
+| Swing at 10% THD | 800 ohm, maximum gain, ss, 1.2 V, 0 C | | 1.94 | | Vpp | swing | string |
+| Swing at 10% THD at 1.1 V | as above at 1.1 V | | 0.97 | | Vpp | swing | string |
+| Quiescent supply current | zero input, maximum gain, test mode off, tt | | 95.9 | | uA | iq | string |
+| Driver floor at 60 nA peak, lowest driver | maximum gain, 800 ohm | 29.1 | 29.9 | 38.4 | uA | floor | string |
+| Driver floor at 60 nA peak, highest driver | maximum gain, 800 ohm | 38.1 | 38.1 | 44.0 | uA | floor | string |
+| Driver floor ratio | 60 nA to 5 uA peak against 60 nA, maximum gain | 1.29 | 1.41 | 1.56 | | floor | string |
+| Driver floor ratio at A = 10 and A = 1 | against the maximum-gain floor at 60 nA | 1.84 | 1.84 | 2.39 | | floor, sweep 1 | string |
+| Output common mode against VDD/2 | zero input to about 1.6 Vpp | 1.2 | 2.8 | 5.94 | mV | common | string |
 | Output common mode, 20 mismatch samples | tt | | | 6.6 | mV | common | string |
-| Zero-input load current | maximum gain | 0.35 | 0.81 | 1.54 | uA | common | string |
-| Loop overshoot after small steps | worst loop, IENV at 60 and 357 nA | 2.25 | 2.66 | 2.84 | % | stability | string |
-| Start-up settling | supply ramp 0 to VDD in 100 us | 0.49 | 0.76 | 0.76 | ms | startup | string |
-| IQUI at the test pin, 20 mismatch samples | 5 to 500 nA, untrimmed, tt | 4.1 | | 15.2 | % error | iqui | string |
-| IQUI against IENV²/IGAIN | processor alone, up to 500 nA | 5.3 | 9.8 | 11.4 | % error | qproc | processor extracted |
-| IRET against IQUI·IGAIN/IBIAS | processor alone | 10.2 | 10.2 | 16.1 | % error | qproc | processor extracted |
-| IGAIN against A·IBIAS/10 | beside the preamp | 11.3 | 13.2 | 19.3 | % error | qgain | processor extracted, preamp schematic |
+| Zero-input load current | maximum gain | 0.30 | 0.70 | 1.35 | uA | common | string |
+| Loop overshoot after small steps | worst loop, IENV at 60 and 357 nA | 2.55 | 3.17 | 3.42 | % | stability | string |
+| Start-up settling | supply ramp 0 to VDD in 100 us | 0.45 | 0.74 | 0.74 | ms | startup | string |
+| IQUI at the test pin, 20 mismatch samples | 5 to 500 nA, untrimmed, tt | 3.2 | | 14.4 | % error | iqui | string |
+| IQUI against IENV²/IGAIN | processor alone, up to 500 nA | 4.8 | 8.9 | 11.7 | % error | qproc | processor extracted |
+| IRET against IQUI·IGAIN/IBIAS | processor alone | 10.8 | 10.8 | 14.7 | % error | qproc | processor extracted |
+| IGAIN against A·IBIAS/10 | beside the preamp | 8.8 | 11.5 | 20.3 | % error | qgain | processor extracted, preamp schematic |
 | IQUI limit | IENV 400 nA, VC = 0 | 1.56 | 1.59 | 1.64 | uA | qproc | processor extracted (`signoff/qprocessor.toml`) |
-| Model against the string | 1 kHz gain, 12 VC settings, worst | 0.38 | 0.48 | 0.54 | dB | model | model and string |
-| Model output | 60 nA peak, 1 kHz, maximum gain, 800 ohm | 0.929 | 1.022 | 1.135 | Vpp | model | model |
+| Model against the string | 1 kHz gain, 12 VC settings, worst | 0.26 | 0.37 | 0.40 | dB | model | model and string |
+| Model output | 60 nA peak, 1 kHz, maximum gain, 800 ohm | 0.938 | 1.021 | 1.082 | Vpp | model | model |
 
-The drivers' floors at 60 nA are 32.8, 36.8, 29.0 and 32.8 uA at tt (pfet and nfet driver of the positive half, then of the negative half), and their spread over the three corners is 28.5 to 40.4 uA (`make curves`). The worst THD sample and the worst test-pin sample are one sample of 20 each, with fixed seeds.
+The drivers' floors at 60 nA are 34.0, 38.1, 29.9 and 33.8 uA at tt (pfet and nfet driver of the positive half, then of the negative half), and their spread over the three corners is 29.1 to 44.0 uA (`make curves`). The worst THD sample and the worst test-pin sample are one sample of 20 each, with fixed seeds.
 
 ### Curves
 
@@ -108,11 +109,11 @@ The drivers' floors at 60 nA are 32.8, 36.8, 29.0 and 32.8 uA at tt (pfet and nf
 
 ![Gain against VC](gain_vc.png)
 
-Frequency response at maximum gain (bw bench, string, `make curves`):
+Frequency response at maximum gain at the three corners (bw bench, string, `make curves`). At 70 C with slow transistors the response is lower, and its -3 dB point falls to 8.88 kHz at 1.6 V, the lowest of the twelve supply and temperature ends:
 
 ![Response at maximum gain](response.png)
 
-THD against input peak at both loads, on the model at tt (`make thd-grid`, model with its tt parameters). The model gives 2.45% at 0.88 Vpp at A = 83, 60 nA and 800 ohm, where the string gives 3.48% at 0.8 Vpp, so it understates the distortion of the preamp halves. The whole grid, with the ss and ff grids, is in `thd_grid_tt.md`, `thd_grid_ss.md` and `thd_grid_ff.md`.
+THD against input peak at both loads, on the model at tt (`make thd-grid`, model with its tt parameters). The model gives 1.84% at 0.87 Vpp at A = 83, 60 nA and 800 ohm, where the string gives 2.66% at 0.8 Vpp, so it understates the distortion of the preamp halves. The whole grid, with the ss and ff grids, is in `thd_grid_tt.md`, `thd_grid_ss.md` and `thd_grid_ff.md`.
 
 ![THD against input peak on the model](thd_grid_tt.png)
 
@@ -132,7 +133,7 @@ With test_en low the multiplexer's gates are off and the sequencer holds sel low
 | 4 | sel3 | the output common mode from its own resistor pair across the outputs | leaves tpin at high impedance and reads the voltage |
 | end | none | nothing | done is high until test_en falls |
 
-At the tester's 100 kHz clock each slot lasts 10.24 ms and the sequence 41 ms. The unselected copies are parked on a node held near VDD/2, so each copy keeps its operating point while it is not read. To check the processor, step IENV inside the IQUI slot: the test pin then reads IQUI = IENV²/IGAIN, with IGAIN read in the same sequence. The iqui bench does this at two gains with IQUI from 5 to 500 nA and reads within 15.2% in every one of 20 mismatch samples, against 30% allowed.
+At the tester's 100 kHz clock each slot lasts 10.24 ms and the sequence 41 ms. The unselected copies are parked on a node held near VDD/2, so each copy keeps its operating point while it is not read. To check the processor, step IENV inside the IQUI slot: the test pin then reads IQUI = IENV²/IGAIN, with IGAIN read in the same sequence. The iqui bench does this at two gains with IQUI from 5 to 500 nA and reads within 14.4% in every one of 20 mismatch samples, against 30% allowed.
 
 The sequencer (`rtl/sequencer.sv`) goes through the stock OpenROAD flow for sky130hd (`make flow`). It is constrained at 2 us, five times faster than the tester's 10 us clock, and is judged one Liberty view at a time on the flow's OpenRCX extraction, with a timing derate of 5% early and late:
 
@@ -157,12 +158,12 @@ The processor is drawn in Magic from the kit's device generators and covers 492 
 
 | Parameter | tt | ss | ff | Meaning |
 |---|---|---|---|---|
-| aw_p, aw_n | 0.544 | 0.526 | 0.584 | gain of each half at VC = 0 |
-| kappa_p, kappa_n | 0.910 | 0.904 | 0.914 | source coefficient of the gain law |
-| epsilon_0, epsilon_v (each half) | 0.964, 0.690 /V | 0.964, 0.829 /V | 0.963, 0.632 /V | power of the half's current about its idle |
-| iknee_p, iknee_n | 35 uA | 30 uA | none seen (1 mA) | knee of the preamp's output device |
-| ksplit | 1.083 | 1.046 | 1.213 | halves' product against IQUI² |
-| cin | 3.07 pF | 3.40 pF | 2.45 pF | input node capacitance for the string's bandwidth |
+| aw_p, aw_n | 0.564 | 0.541 | 0.619 | gain of each half at VC = 0 |
+| kappa_p, kappa_n | 0.879 | 0.874 | 0.881 | source coefficient of the gain law |
+| epsilon_0, epsilon_v (each half) | 0.967, 0.521 /V | 0.968, 0.598 /V | 0.966, 0.604 /V | power of the half's current about its idle |
+| iknee_p, iknee_n | 43 uA | 34 uA | none seen (1 mA) | knee of the preamp's output device |
+| ksplit | 1.093 | 1.047 | 1.230 | halves' product against IQUI² |
+| cin | 2.36 pF | 2.65 pF | 1.82 pF | input node capacitance for the string's bandwidth |
 | bmirror | 98.1 | 98.0 | 98.4 | output mirror gain at idle |
 | vknee_p, vknee_n | 66, 76 mV | 65, 75 mV | 69, 78 mV | drivers' headroom knees at 1 mA |
 
@@ -174,13 +175,13 @@ These rows are not met on the present design. Each binding row stays in `signoff
 
 | Row | Limit | Best figure |
 |---|---|---|
-| THD at 0.8 Vpp into 800 ohm | at most 2% | 3.45% (ff), 3.48% (tt), 3.54% (ss) |
-| THD at the worst 800 ohm point, 20 samples | at most 2% | 3.85% worst sample |
-| Driver floor at A = 10 and A = 1 | at most 2 | 1.93 (tt), 2.03 (ff), 2.49 (ss) |
-| IQUI against its law, processor alone | at most 10% | 11.4% (ss) |
-| IRET against its law, processor alone | at most 10% | 16.1% (ff) |
-| IGAIN against the halves' gain | at most 10% | 19.3% (ff) |
-| Bandwidth, stretch | at least 12 kHz | 8.13 kHz (tt) |
-| Swing at 1.1 V, stretch | at least 1.6 Vpp | 0.96 Vpp |
+| THD at 0.8 Vpp into 800 ohm | at most 2% | 2.63% (ss), 2.66% (tt), 2.82% (ff) |
+| THD at the worst 800 ohm point, 20 samples | at most 2% | 3.29% worst sample |
+| Driver floor at A = 10 and A = 1 | at most 2 | 1.84 (tt), 2.13 (ff), 2.39 (ss) |
+| IQUI against its law, processor alone | at most 10% | 11.7% (ss) |
+| IRET against its law, processor alone | at most 10% | 14.7% (ff) |
+| IGAIN against the halves' gain | at most 10% | 20.3% (ff) |
+| Bandwidth, stretch | at least 12 kHz | 10.58 kHz (tt) |
+| Swing at 1.1 V, stretch | at least 1.6 Vpp | 0.97 Vpp |
 
 THD into 800 ohm is out of reach with this gain law. The preamp's output device runs at A times its input's density and leaves weak inversion near 10 uA. Keeping it there would take about 10 pF of gate on the preamp half's 4 nA input node, whose impedance of about 8 Mohm would then put a pole near 2 kHz.
