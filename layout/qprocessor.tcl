@@ -748,6 +748,7 @@ proc draw_qprocessor_gain {} {
     # A tap stripe beside every finger keeps all of the 25 um diffusion within
     # 6 um of a p-tap and gives each finger the same neighbours.
     set order {D I I O I I O O I I O I I D}
+    set finger_l 0.5
     set nmin 0
     set nmout 0
     set ptaps {}
@@ -759,10 +760,12 @@ proc draw_qprocessor_gain {} {
             O {set name xmout[incr nmout]}
             D {set name dummy_n$k}
         }
-        gs_mos $name nfet_01v8_lvt 25 0.5 $x $yb
+        gs_mos $name nfet_01v8_lvt 25 $finger_l $x $yb
         lappend ptaps [expr {$x + 1.35}]
-        set xl [expr {$x - 0.395}]
-        set xr [expr {$x + 0.395}]
+
+        # take source and drain from the contacts 0.145 um outside the gate
+        set xl [expr {$x - $finger_l / 2.0 - 0.145}]
+        set xr [expr {$x + $finger_l / 2.0 + 0.145}]
         if {$k < 7} {set xs $xl; set xd $xr} else {set xs $xr; set xd $xl}
         switch $kind {
             I {
