@@ -36,7 +36,7 @@ Narrower still (W = 50 and 25) gave 2.65% and lost the function row, so attempt 
 
 A fourth attempt came with the rebuilt splitter and preamp: the preamp half at L = 1 (XMIN 200/1, XMOUT 100/1) on one source node shared by both halves, which cuts the halves' gain difference from a sigma of 24% to about 2% in 20 samples. The landed first string read 2.92% at tt. The rebuilt string reads 3.47% at tt, 3.53% at ss and 3.44% at ff into 800 ohm at A = 83 and 60 nA, and 0.92% into 6 kohm (thd, schematic). A DC sweep of the half with its source held gives a gain of 230, 199, 140 and 116 at 1, 4, 40 and 100 nA at tt, because the lvt slope factor rises from 1.30 below 0.2 nA per square to 1.43 at 10 nA per square, and the output device runs at A times the input's density. Keeping the output device under about 2 nA per square at its 10 uA peak needs a W/L near 5000, about 10 pF of gate in weak inversion at L = 1, while the 4 nA input node has 3.9 pF in all for 8 kHz (1 pF of it the source). A lifted output source with a width ratio of 10 cut the droop to about 15%, but spread the gain by 4 to 5 dB across corners at a fixed VC and lost the function row at ss, so it was dropped. The row stays pending as out of reach with this gain law.
 
-With the halves' devices at L = 0.5 for the bandwidth at 70 C (see below) the row reads 2.66% at tt, 2.63% at ss and 2.82% at ff into 800 ohm at A = 83 and 60 nA, and 0.69% into 6 kohm (thd, processor extracted). It stays pending.
+With the halves' devices at L = 0.5 for the bandwidth at 70 C (see below) the row reads 2.66% at tt, 2.63% at ss and 2.82% at ff into 800 ohm at A = 83 and 60 nA, and 0.69%, 0.66% and 0.76% into 6 kohm (thd, processor extracted). It stays pending.
 
 ## Step response spikes
 The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as over 1000% overshoot against the small final change at every corner. The envelope and common-mode steps settle without overshoot. The spike has not been traced yet. The row stays pending.
@@ -148,5 +148,5 @@ The first half bench drove and read only the positive half, and the model gave b
 ## Bandwidth at 70 C with typical and slow transistors
 At 70 C the bw bench read 6.94 kHz at ss and 1.6 V, 7.09 kHz at ss and 1.2 V, and 7.38 and 7.56 kHz at tt and 1.6 and 1.2 V, against at least 8 kHz (bw, processor extracted). The signed-off corners pair 70 C only with fast transistors and low capacitance, where it read 8.18 kHz. In a scratch copy of the deck at ss, 1.6 V, 70 C, 100 fF added to the preamp inputs ip or in cut the bandwidth by 2.6% and 2.8%, the same on the splitter input by 1.7%, and on the preamp outputs, the source node or the splitter's mid node by under 0.1%. A test current into each node gave 16 Mohm against 1.27 pF on ip, 16 Mohm against 1.02 pF on in, and 6.5 Mohm against 1.05 pF on the splitter input. The halves idle near 2.2 nA at maximum gain at every temperature, because IQUI = IENV²/IGAIN comes from fixed currents, so the input diodes' conductance falls as 1/T while the gates of XMIN and XMOUT, 300 um² a half at L = 1, stay.
 
-XMIN and XMOUT went to L = 0.5 at the same width, which halves their gate area and their current density, and the gain simulator's fingers in the drawn processor followed. In the scratch deck, with the processor not yet following, L = 0.75 read 7.68 kHz and L = 0.5 read 8.49 kHz. The string's output at 60 nA then fell from 1.00 to 0.94 Vpp at tt (func, schematic), so maximum gain moved from VC27 = 0.1605 to 0.1628 V, and the gain law's slope in the benches from 0.90 to 0.87 (47.6 dB over the new window at tt). The row now reads 8.88 kHz at ss, 1.6 V, 70 C, its worst condition, and 9.52 kHz at tt, 1.6 V, 70 C (bw, processor extracted). The lower density also cut THD into 800 ohm from 3.48% to 2.66% at tt. The low-gain floor moved from 1.93, 2.49 and 2.03 to 1.84, 2.39 and 2.13 at tt, ss and ff (floor, sweep 1), and the 6 kohm floor at maximum gain, run outside CI with the floor bench's receiver at 6 kohm at the twelve supply and temperature ends, reads at most 1.91 (ff, 1.6 V, 0 C) against 1.92 before (ff, 1.6 V, 70 C), processor extracted in both.
+XMIN and XMOUT went to L = 0.5 at the same width, which halves their gate area and their current density, and the gain simulator's fingers in the drawn processor followed. In the scratch deck, with the processor not yet following, L = 0.75 read 7.68 kHz and L = 0.5 read 8.49 kHz, both at the old VC27, where L = 0.5 also gave 1.3 dB less small-signal gain, which raises the halves' idle. The string's output at 60 nA then fell from 1.00 to 0.94 Vpp at tt (func, schematic), so maximum gain moved from VC27 = 0.1605 to 0.1628 V, and the gain law's slope in the benches from 0.90 to 0.87 (47.6 dB over the new window at tt). The row now reads 8.88 kHz at ss, 1.6 V, 70 C, its worst condition, and 9.52 kHz at tt, 1.6 V, 70 C (bw, processor extracted). THD into 800 ohm fell from 3.48% to 2.66% at tt with the change; what share the lower density has was not separated. The low-gain floor moved from 1.93, 2.49 and 2.03 to 1.84, 2.39 and 2.13 at tt, ss and ff (floor, sweep 1), and the 6 kohm floor at maximum gain, run outside CI with the floor bench's receiver at 6 kohm at the twelve supply and temperature ends, reads at most 1.91 (ff, 1.6 V, 0 C) against 1.92 before (ff, 1.6 V, 70 C), processor extracted in both.
 
