@@ -9,7 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-# The crossings that the three signed-off corners leave out
+# Five crossings of the supply, temperature and passives ranges; the first is
+# the ss corner itself, the others are left out by the three signed-off corners
 set crossings {
     slow_cold_low_supply   {ss 1.2 0 high "slow and cold at 1.2 V (the ss corner itself)"}
     slow_cold_high_supply  {ss 1.6 0 high "slow and cold at 1.6 V"}
@@ -92,7 +93,7 @@ foreach bench $benches {
 set record [file join doc crossings.md]
 set channel [open $record w]
 puts $channel "# Crossings\n"
-puts $channel "Written by benches/crossings.tcl (`make crossings`), with the processor simulated from its extracted layout and the other blocks from their schematics. Each block bench ran once at each crossing of the supply, temperature and passives ranges that the three signed-off corners leave out.\n"
+puts $channel "Written by benches/crossings.tcl (`make crossings`), with the processor simulated from its extracted layout and the other blocks from their schematics. The [join $benches {, }] benches ran once at each of the [llength $corners] crossings in the table below and at no other crossing, and no other bench ran here. The string's bandwidth at the supply and temperature ends is judged by the bandwidth_crossings row of the signoff run, not in this record.\n"
 puts $channel "| Crossing | Process | Supply | Temperature | Passives |"
 puts $channel "|---|---|---|---|---|"
 foreach corner $corners {

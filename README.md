@@ -1,6 +1,6 @@
 # iserend
 
-iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, which is meant to hold the output drivers at a fixed low floor at every input level and gain. From 60 nA to 5 uA peak at maximum gain each driver's minimum stays within a factor of 1.56 of its 60 nA value at every corner (floor bench). A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
+iserend is the receiver driver of a behind-the-ear hearing aid on SKY130. It takes the front end's signal current (60 nA to 5 uA peak) and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell (1.2 to 1.6 V, 1.3 V nominal, 0 to 70 C). The string works in current mode and in class AB: a translinear phase splitter divides the input into two halves whose product is IQUI^2, a source-controlled current-mirror preamplifier sets the gain, and a bridged class-AB mirror stage drives the receiver. A translinear processor computes IQUI = IENV^2/IGAIN, which is meant to hold the output drivers at a fixed low floor at every input level and gain. From 60 nA to 5 uA peak at maximum gain each driver's minimum stays within a factor of 1.56 of its 60 nA value into 800 ohm at tt, ss and ff (floor bench). The floor bench runs 800 ohm alone; into 6 kohm the ratio is higher, at most 1.91 at ff, 1.6 V, 0 C (floor bench with its receiver at 6 kohm in a scratch copy, at the twelve supply and temperature ends, processor extracted, run outside CI and recorded in the design failures). A transmission-gate multiplexer and a small sequencer bring copies of IQUI, IRET, IGAIN and the output common mode to one test pin.
 
 The design follows the paper "Fully Integratable Class-AB Rear-End with Smart Quiescent Current Control for a General-Purpose Hearing Aid Chip" (van der Woerd, Serdijn, Davidse, van Roermund), translated into subthreshold MOS loops of nfet_01v8_lvt and pfet_01v8.
 
@@ -30,8 +30,8 @@ The string's figures come from one `signoff run signoff/iserend.toml` with the b
 | Swing at 10% THD, ss, 1.2 V, 0 C | at least 1.6 Vpp | | 1.94 Vpp (ss) | 21% | swing | string, processor extracted | met |
 | Swing at 1.1 V (stretch) | at least 1.6 Vpp | | 0.97 Vpp (ss) | | swing | string, processor extracted | stretch missed |
 | Quiescent supply current | at most 120 uA | 95.9 uA | | 20% | iq | string, processor extracted | met |
-| Driver floor ratio, 60 nA to 5 uA peak | at most 2 | 1.41 | 1.56 (ss) | 22% | floor | string, processor extracted | met |
-| Driver floor at A = 10 and A = 1 | at most 2 | 1.84 | 2.39 (ss) | -19% | floor, sweep 1 | string, processor extracted | missed, pending |
+| Driver floor ratio, 60 nA to 5 uA peak, 800 ohm | at most 2 | 1.41 | 1.56 (ss) | 22% | floor | string, processor extracted | met |
+| Driver floor at A = 10 and A = 1, 800 ohm | at most 2 | 1.84 | 2.39 (ss) | -19% | floor, sweep 1 | string, processor extracted | missed, pending |
 | IQUI at the test pin, 20 samples | at most 30% | 14.4% worst sample | | 15.6 points | iqui | string, processor extracted | met |
 | Step overshoot of the loops | at most 20% | 3.17% | 3.42% (ff) | 17 points | stability | string, processor extracted | met |
 | Start-up settling to the operating point | at most 10 ms | 0.74 ms | 0.74 ms (tt) | 93% | startup | string, processor extracted | met |
@@ -48,7 +48,7 @@ The string's figures come from one `signoff run signoff/iserend.toml` with the b
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 | | 1589 ns (slow) | 1589 ns | flow | routed sequencer, OpenRCX parasitics | met |
 | Sequencer hold slack, slow and fast, 5% derate | at least 0 | | 0.446 ns (fast, hot) | 0.446 ns | flow | routed sequencer, OpenRCX parasitics | met |
 
-The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met are listed in `signoff/pending` with their best figure and reason, beside two open findings of the layout review. The datasheet for a platform that takes iserend as a hard macro is `doc/datasheet.md`. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF of gate on the preamp half's 4 nA input node, whose impedance of about 8 Mohm would then put a pole near 2 kHz. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the block benches at the crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, with the processor extracted).
+The specification's rows are in the lock; the common-mode, load-offset, low-gain floor, THD mismatch and processor rows are the project's own, and `signoff/qprocessor.toml` judges the drawn processor alone (its DRC, LVS and the qproc rows at the three corners). Rows that are not met are listed in `signoff/pending` with their best figure and reason, beside two open findings of the layout review. The datasheet for a platform that takes iserend as a hard macro is `doc/datasheet.md`. THD into 800 ohm is out of reach with this gain law: the preamp's output device runs at A times its input's density and leaves weak inversion, and keeping it there would take about 10 pF of gate on the preamp half's 4 nA input node, whose impedance of about 8 Mohm would then put a pole near 2 kHz. The design failures are in `doc/failures.md`, the reviews of the plan, of the repairs and of the drawn processor in `doc/design_review.rst`, and the path, qproc, qgain and mux benches at five crossings of the supply, temperature and passives ranges in `doc/crossings.md` (`make crossings`, run outside CI, with the processor extracted).
 
 ## Processor layout
 
@@ -138,7 +138,7 @@ bash .ci/install && make        # install the Debian packages, build, draw the p
 make test                       # the Tcl tests, then signoff run on every configuration
 ```
 
-Other targets: `make curves` reruns the gain, bw and floor benches at the three corners into `doc/data`, `make plots` draws the datasheet's curves from that data and the processor from its GDS, `make thd-grid CORNER=tt` runs the model's THD grid, `make flow` the sequencer's flow, and `make crossings` the block benches at the crossings.
+Other targets: `make curves` reruns the gain, bw and floor benches at the three corners into `doc/data`, `make plots` draws the datasheet's curves from that data and the processor from its GDS, `make thd-grid CORNER=tt` runs the model's THD grid, `make flow` the sequencer's flow, and `make crossings` the path, qproc, qgain and mux benches at the five crossings.
 
 The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, OpenVAF, Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module (for `make plots`), gnuplot (for `make plots`, installed by `.ci/install`), tclsh with tcltest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 

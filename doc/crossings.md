@@ -1,6 +1,6 @@
 # Crossings
 
-Written by benches/crossings.tcl (`make crossings`), with the processor simulated from its extracted layout and the other blocks from their schematics. Each block bench ran once at each crossing of the supply, temperature and passives ranges that the three signed-off corners leave out.
+Written by benches/crossings.tcl (`make crossings`), with the processor simulated from its extracted layout and the other blocks from their schematics. The path, qproc, qgain, mux benches ran once at each of the 5 crossings in the table below and at no other crossing, and no other bench ran here. The string's bandwidth at the supply and temperature ends is judged by the bandwidth_crossings row of the signoff run, not in this record.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # iserend datasheet
 
-iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on SKY130 (sky130A). It takes the front end's signal current, 60 nA to 5 uA peak, and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell. The string works in current mode and in class AB. A translinear phase splitter divides the input into two halves whose product is IQUI², a current-mirror preamplifier sets the gain with a source-voltage difference, and a bridged class-AB mirror stage with a gain of 100 drives both receiver terminals. A translinear processor computes IQUI = IENV²/IGAIN from the envelope and the gain, so the output drivers idle at a floor that moves little with input level and gain (29 to 44 uA at maximum gain over the corners). A test multiplexer and a sequencer bring copies of the processor's currents and the output common mode to one test pin.
+iserend is the receiver driver of a behind-the-ear hearing aid, a hard macro on SKY130 (sky130A). It takes the front end's signal current, 60 nA to 5 uA peak, and drives a balanced receiver of 800 ohm to 6 kohm from one zinc-air cell. The string works in current mode and in class AB. A translinear phase splitter divides the input into two halves whose product is IQUI², a current-mirror preamplifier sets the gain with a source-voltage difference, and a bridged class-AB mirror stage with a gain of 100 drives both receiver terminals. A translinear processor computes IQUI = IENV²/IGAIN from the envelope and the gain, so the output drivers idle at a floor that moves little with input level and gain (29 to 44 uA at maximum gain into 800 ohm over the corners). A test multiplexer and a sequencer bring copies of the processor's currents and the output common mode to one test pin.
 
 ```
  IIN ──► phase_splitter ──Ip──► preamp (xA) ──A·Ip──► output_stage (x100) ──► OUTP ┐
@@ -56,7 +56,7 @@ IENV sets the class-AB split. The front end must hold it at
 
 IENV = 60 nA · (1 + A·Ipk / 400 nA)^(1/4)
 
-where Ipk is the input peak and A the gain setting, from its own copy of the gain law A = 100·exp(0.87·(VC27 - 0.1628 V)/UT). IENV is then 60 nA at zero input at every gain, and each half's minimum over a cycle stays near 400 nA/A, so each driver's floor B·A·m stays near 40 uA by design (29 to 44 uA measured at maximum gain). Every bench of the string uses this contract.
+where Ipk is the input peak and A the gain setting, from its own copy of the gain law A = 100·exp(0.87·(VC27 - 0.1628 V)/UT). IENV is then 60 nA at zero input at every gain, and each half's minimum over a cycle stays near 400 nA/A, so each driver's floor B·A·m stays near 40 uA by design (29 to 44 uA measured at maximum gain into 800 ohm). Every bench of the string uses this contract.
 
 | Input peak | IENV at A = 100 | IENV at A = 10 | IENV at A = 1 |
 |---|---|---|---|
@@ -86,8 +86,8 @@ An IENV that grows slower than this lets the small half fall below its floor at 
 | Quiescent supply current | zero input, maximum gain, test mode off, tt | | 95.9 | | uA | iq | string |
 | Driver floor at 60 nA peak, lowest driver | maximum gain, 800 ohm | 29.1 | 29.9 | 38.4 | uA | floor | string |
 | Driver floor at 60 nA peak, highest driver | maximum gain, 800 ohm | 38.1 | 38.1 | 44.0 | uA | floor | string |
-| Driver floor ratio | 60 nA to 5 uA peak against 60 nA, maximum gain | 1.29 | 1.41 | 1.56 | | floor | string |
-| Driver floor ratio at A = 10 and A = 1 | against the maximum-gain floor at 60 nA | 1.84 | 1.84 | 2.39 | | floor, sweep 1 | string |
+| Driver floor ratio | 60 nA to 5 uA peak against 60 nA, maximum gain, 800 ohm | 1.29 | 1.41 | 1.56 | | floor | string |
+| Driver floor ratio at A = 10 and A = 1 | against the maximum-gain floor at 60 nA, 800 ohm | 1.84 | 1.84 | 2.39 | | floor, sweep 1 | string |
 | Output common mode against VDD/2 | zero input to about 1.6 Vpp | 1.2 | 2.8 | 5.94 | mV | common | string |
 | Output common mode, 20 mismatch samples | tt | | | 6.6 | mV | common | string |
 | Zero-input load current | maximum gain | 0.30 | 0.70 | 1.35 | uA | common | string |
@@ -101,7 +101,7 @@ An IENV that grows slower than this lets the small half fall below its floor at 
 | Model against the string | 1 kHz gain, 12 VC settings, worst | 0.26 | 0.37 | 0.40 | dB | model | model and string |
 | Model output | 60 nA peak, 1 kHz, maximum gain, 800 ohm | 0.938 | 1.021 | 1.082 | Vpp | model | model |
 
-The drivers' floors at 60 nA are 34.0, 38.1, 29.9 and 33.8 uA at tt (pfet and nfet driver of the positive half, then of the negative half), and their spread over the three corners is 29.1 to 44.0 uA (`make curves`). The worst THD sample and the worst test-pin sample are one sample of 20 each, with fixed seeds.
+The drivers' floors at 60 nA are 34.0, 38.1, 29.9 and 33.8 uA at tt (pfet and nfet driver of the positive half, then of the negative half), and their spread over the three corners is 29.1 to 44.0 uA (`make curves`). The floor bench runs 800 ohm alone. Into 6 kohm the floor ratio from 60 nA to 5 uA peak is higher, at most 1.91 at ff, 1.6 V, 0 C (floor bench with its receiver at 6 kohm in a scratch copy, at the twelve supply and temperature ends, processor extracted, run outside CI). The worst THD sample and the worst test-pin sample are one sample of 20 each, with fixed seeds.
 
 ### Curves
 
@@ -117,7 +117,7 @@ THD against input peak at both loads, on the model at tt (`make thd-grid`, model
 
 ![THD against input peak on the model](thd_grid_tt.png)
 
-Each driver's minimum current over a cycle against the input peak at maximum gain (floor bench, string, `make curves`):
+Each driver's minimum current over a cycle against the input peak at maximum gain into 800 ohm (floor bench, string, `make curves`):
 
 ![Driver floor against input peak](floor.png)
 
@@ -177,7 +177,7 @@ These rows are not met on the present design. Each binding row stays in `signoff
 |---|---|---|
 | THD at 0.8 Vpp into 800 ohm | at most 2% | 2.63% (ss), 2.66% (tt), 2.82% (ff) |
 | THD at the worst 800 ohm point, 20 samples | at most 2% | 3.29% worst sample |
-| Driver floor at A = 10 and A = 1 | at most 2 | 1.84 (tt), 2.13 (ff), 2.39 (ss) |
+| Driver floor at A = 10 and A = 1, 800 ohm | at most 2 | 1.84 (tt), 2.13 (ff), 2.39 (ss) |
 | IQUI against its law, processor alone | at most 10% | 11.7% (ss) |
 | IRET against its law, processor alone | at most 10% | 14.7% (ff) |
 | IGAIN against the halves' gain | at most 10% | 20.3% (ff) |
