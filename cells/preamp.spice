@@ -4,7 +4,7 @@
 * The pbias port is kept for the processor's gain simulator and is not used inside.
 .subckt preamp_half iin vs out pbias vdd vss
 XMIN iin iin sa vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 m=8 mult=8 ad=7.25 as=7.25 pd=50.58 ps=50.58
-+ $ 12.5 nA/sq at 5 uA; L = 0.5 keeps the 2 nA input node above 8 kHz at 70 C
++ $ 12.5 nA/sq at 5 uA; L = 0.5 halves the gate on the 2 nA idle input for 8 kHz at 70 C
 XMOUT out iin vss vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 m=4 mult=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 + $ half of XMIN, 50 nA/sq at the 10 uA peak
 RSA sa vs sky130_fd_pr__res_generic_m1 w=4 l=20

@@ -39,7 +39,7 @@ A fourth attempt came with the rebuilt splitter and preamp: the preamp half at L
 With the halves' devices at L = 0.5 for the bandwidth at 70 C (see below) the row reads 2.66% at tt, 2.63% at ss and 2.82% at ff into 800 ohm at A = 83 and 60 nA, and 0.69%, 0.66% and 0.76% into 6 kohm (thd, processor extracted). It stays pending.
 
 ## Step response spikes
-The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as over 1000% overshoot against the small final change at every corner. The envelope and common-mode steps settle without overshoot. The spike has not been traced yet. The row stays pending.
+The stability bench shows a narrow spike of a few microseconds after steps of the input and of VC, which reads as over 1000% overshoot against the small final change at every corner. The envelope and common-mode steps settle without overshoot. Cause: the deck read the receiver voltage, where the receiver's 10 mH turns each step of current into an L di/dt spike, and divided it by a small final change (3718% at tt), while the receiver current itself had no overshoot. Fix: each step is now seen on its own loop, the receiver and driver currents for input steps, the supply and the processor's outputs for envelope steps, both preamp source nodes for VC steps, and the control node and output common mode for a common-mode kick (design review of the first string, S1). The row is met: 3.17%, 2.55% and 3.42% at tt, ss and ff (stability, processor extracted).
 
 ## Swing at the slow corner
 At ss, 1.2 V, 0 C the swing bench reads 1.16 Vpp against 1.6 Vpp, and at 1.1 V the string does not work. The pfet_01v8 threshold is about 0.85 V at L = 0.5 and near 1 V at long L, which leaves the splitter loop and the drivers short of headroom. The row stays pending for the corner work.
